@@ -1,0 +1,48 @@
+CELLS := tp_bias tp_trigen tp_swctl tp_core tp_vcmbuf tp_tmux tp_peakhold
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/tidypulse.toml
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+# xschem writes into HOME, which may be empty in CI
+XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+
+.PHONY: all deps netlists test check main signoff switch-report clean
+
+all: netlists
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	mkdir -p build && touch $@
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	mkdir -p build/netlist build/home/.xschem
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	! grep -q "IS MISSING" $@
+	test -s $@
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+main: deps netlists
+	$(PYTHON) -m tidypulse.main $(CONFIG)
+
+signoff: deps netlists
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+	cat signoff/pending
+
+switch-report: deps netlists
+	$(PYTHON) -m tidypulse.switch_report $(CONFIG) > doc/reset_switch.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,151 @@
+"""Pulse bench: width code search, peak and width at the chosen code, wake-up from power-down.
+
+Runs as a command bench of the sign-off tool, which gives the corner's model header and
+the cells' netlists in SIGNOFF_HEADER and SIGNOFF_NETLIST and a run folder in SIGNOFF_DIR.
+"""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from tidypulse.bench import (CM_TOLERANCE, PEAK_ROW, fail, figure, load_run, main_guard,
+                             run_dir, value_before)
+from tidypulse.measure import find_pulses, scan
+
+ROOT = Path(__file__).resolve().parent.parent
+WIDTH_TARGET = 1.0e-9
+WIDTH_LIMITS = (0.8e-9, 1.2e-9)
+EN_RISE = 20e-9
+WAKE_STOP = 620e-9
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+DECK = """tidypulse pulse bench, code {code}
+.include {header}
+.include {netlist}
+.include benches/include/fixture.spice
+
+vtrig trigbit 0 pulse(0 1 5n 100p 100p 4.9n 10n)
+ven enbit 0 {enable}
+vrsten rstenbit 0 dc 1
+vtest testbit 0 dc 0
+vsel1 sel1bit 0 dc 0
+vsel0 sel0bit 0 dc 0
+vphclr phclrbit 0 dc 0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+alter vw2 dc = {w2}
+alter vw1 dc = {w1}
+alter vw0 dc = {w0}
+save v(trig) v(outp) v(outn) v(xdut.vcm) v(en) v(vdd)
+tran 10p {stop} 0 20p
+wrdata {name}.txt v(trig) v(outp) v(outn) v(xdut.vcm) v(en) v(vdd)
+.endc
+.end
+"""
+
+
+def simulate(folder, name, code, enable="dc 1", stop=34.5e-9):
+    deck = DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"],
+                       netlist=os.environ["SIGNOFF_NETLIST"], enable=enable,
+                       w2=code >> 2 & 1, w1=code >> 1 & 1, w0=code & 1,
+                       stop=f"{stop * 1e9:.1f}n", name=name)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text()
+    if result.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in text.splitlines()):
+        fail(f"ngspice failed on {name}.sp, see {name}.log")
+    return load_run(folder / f"{name}.txt")
+
+
+class Search:
+    """Three-step binary search for the largest code not wider than 1.0 ns, then the nearer of it and the next."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.pulses = {}
+
+    def last_pulse(self, code):
+        if code not in self.pulses:
+            time, diff, triggers, _ = simulate(self.folder, f"code{code}", code)
+            self.pulses[code] = find_pulses(time, diff, triggers, PEAK_ROW)[-1]
+        return self.pulses[code]
+
+    def run(self):
+        code = 0
+        for bit in (4, 2, 1):
+            if self.last_pulse(code + bit).width <= WIDTH_TARGET:
+                code += bit
+        if code < 7:
+            here = abs(self.last_pulse(code).width - WIDTH_TARGET)
+            if abs(self.last_pulse(code + 1).width - WIDTH_TARGET) < here:
+                code += 1
+        return code
+
+
+def wake(folder, code):
+    """Time from EN to the first trigger from which every pulse is good and the common mode is settled."""
+    enable = f"pwl(0 0 {EN_RISE * 1e9:.1f}n 0 {EN_RISE * 1e9 + 0.1:.1f}n 1)"
+    time, diff, triggers, waves = simulate(folder, "wake", code, enable, WAKE_STOP)
+    en_edge = _rising(time, waves["v(en)"])
+    after = triggers[triggers > en_edge]
+    _, pulses = scan(time, diff, after, PEAK_ROW)
+
+    good = []
+    for trigger, pulse in zip(after, pulses):
+        target = value_before(time, waves["v(vdd)"], trigger) / 3
+        settled = all(abs(value_before(time, waves[name], trigger) - target) <= CM_TOLERANCE
+                      for name in ("v(xdut.vcm)", "v(outp)", "v(outn)"))
+        meets = (pulse is not None and pulse.peak >= PEAK_ROW
+                 and WIDTH_LIMITS[0] <= pulse.width <= WIDTH_LIMITS[1])
+        good.append(settled and meets)
+    if not good or not good[-1]:
+        fail(f"no good pulse with the common mode settled within {(WAKE_STOP - en_edge) * 1e9:.0f} ns of EN")
+    first = len(good) - 1
+    while first > 0 and good[first - 1]:
+        first -= 1
+    return after[first] - en_edge
+
+
+def _rising(time, wave):
+    level = 0.5 * (np.min(wave) + np.max(wave))
+    index = np.nonzero((wave[:-1] <= level) & (wave[1:] > level))[0]
+    if len(index) != 1:
+        fail(f"EN has {len(index)} rising edges, one expected")
+    i = index[0]
+    return time[i] + (level - wave[i]) / (wave[i + 1] - wave[i]) * (time[i + 1] - time[i])
+
+
+def main():
+    folder = run_dir()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            fail(f"{name} is not set")
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+
+    search = Search(folder)
+    code = search.run()
+    pulse = search.last_pulse(code)
+    figure("code", code)
+    figure("peak_mv", pulse.peak * 1e3)
+    figure("width_ns", pulse.width * 1e9)
+    if code > 0:
+        figure("width_below_ns", search.last_pulse(code - 1).width * 1e9)
+    if code < 7:
+        figure("width_above_ns", search.last_pulse(code + 1).width * 1e9)
+    figure("wake_ns", wake(folder, code) * 1e9)
+
+
+if __name__ == "__main__":
+    main_guard(main)
