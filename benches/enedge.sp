@@ -15,7 +15,7 @@ vphclr phclrbit 0 dc 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd)
-tran 10p 260n 0 20p
+tran 10p 260n 0 50p
 meas tran outp_high max v(outp)
 meas tran outn_high max v(outn)
 meas tran outp_low min v(outp)

@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save v(trig) v(outp) v(outn) v(xdut.vcm) v(xdut.rs) v(xdut.clamp) v(vdd)
-tran 10p 166n 0 20p
+tran 10p 166n 0 50p
 wrdata function.txt v(trig) v(outp) v(outn) v(xdut.vcm) v(xdut.rs) v(xdut.clamp) v(vdd)
 .endc
 .end

@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save v(trig) v(outp) v(outn) v(atp) v(atn) v(phclr)
-tran 10p 366n 0 20p
+tran 10p 364.5n 0 50p
 wrdata peakhold.txt v(trig) v(outp) v(outn) v(atp) v(atn) v(phclr)
 .endc
 .end

@@ -15,7 +15,7 @@ vphclr phclrbit 0 dc 0
 .control
 set num_threads=1
 save i(vsupply) v(vsrc)
-tran 10p 105n 0 20p
+tran 10p 105n 0 50p
 meas tran supply avg i(vsupply) from=45n to=105n
 meas tran level avg v(vsrc) from=45n to=105n
 let power = -supply * level * 1e3

@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save v(trig) v(outp) v(outn) v(xdut.rs) v(xdut.xcore.pu) v(xdut.xcore.pd)
-tran 10p 166n 0 20p
+tran 10p 166n 0 40p
 wrdata residual.txt v(trig) v(outp) v(outn) v(xdut.rs) v(xdut.xcore.pu) v(xdut.xcore.pd)
 .endc
 .end

@@ -4,14 +4,15 @@
 .subckt tidypulse VDD VSS EN TRIG W2 W1 W0 RSTEN TEST SEL1 SEL0 PHCLR OUTP OUTN ATP ATN
 
 * bias and common mode
-xbias EN NB PB VREF VDD VSS tp_bias
+* the reference loop closes here, so the stability bench can break it
+xbias EN NB PB VREF REF REF VDD VSS tp_bias
 * unity-gain feedback closes here, so the stability bench can break it
 xvcm VREF VCM PB EN VCM VDD VSS tp_vcmbuf
 
 * pulse path
 xtrig TRIG W0 W1 W2 EN NB PB T EDGE VDD VSS tp_trigen
-xswitch EDGE T EN RSTEN NB PB RS CLAMP VDD VSS tp_swctl
-xcore T CLAMP RS NB PB VCM OUTP OUTN VDD VSS tp_core
+xswitch EDGE T EN RSTEN NB PB RS CLAMP CLAMPB VDD VSS tp_swctl
+xcore T CLAMP CLAMPB RS EN NB PB VCM OUTP OUTN VDD VSS tp_core
 
 * test path
 xmux OUTP OUTN VCM TEST SEL1 SEL0 PB DP DN HOLDP HOLDN ATP ATN VDD VSS tp_tmux
@@ -22,6 +23,8 @@ cwt T VSS 20f
 cwedge EDGE VSS 10f
 cwrs RS VSS 25f
 cwclamp CLAMP VSS 15f
+cwclampb CLAMPB VSS 15f
+cwref REF VSS 5f
 cwnb NB VSS 40f
 cwpb PB VSS 40f
 cwvref VREF VSS 10f

@@ -105,3 +105,10 @@ def test_flat_trigger_fails():
     time = np.linspace(0, 1e-8, 100)
     with pytest.raises(MeasurementError):
         trigger_times(time, np.zeros_like(time))
+
+
+def test_pulse_cut_off_by_the_window_end_fails():
+    time, diff, triggers = load("pulses_tail.txt")
+    stop = time < triggers[-1] + 1.6e-9
+    with pytest.raises(MeasurementError, match="half-maximum"):
+        find_pulses(time[stop], diff[stop], triggers, MIN_PEAK)

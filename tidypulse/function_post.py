@@ -3,8 +3,8 @@
 import numpy as np
 
 from tidypulse.bench import (PEAK_ROW, edges, fail, figure, load_run, main_guard, run_dir,
-                             value_before)
-from tidypulse.measure import bad_pulses
+                             value_at, value_before)
+from tidypulse.measure import bad_pulses, scan
 
 
 def main():
@@ -25,8 +25,9 @@ def main():
     level = 0.5 * float(np.max(waves["v(vdd)"]))
     closes = edges(time, waves["v(xdut.rs)"], level, rising=True)
     releases = edges(time, waves["v(xdut.rs)"], level, rising=False)
-    close_delays, release_delays, on_times = [], [], []
-    for trigger in triggers:
+    _, pulses = scan(time, diff, triggers, PEAK_ROW)
+    close_delays, release_delays, on_times, left = [], [], [], []
+    for trigger, pulse in zip(triggers, pulses):
         close = closes[(closes > trigger) & (closes < trigger + 10e-9)]
         release = releases[(releases > trigger) & (releases < trigger + 10e-9)]
         if len(close) != 1 or len(release) != 1 or release[0] < close[0]:
@@ -34,9 +35,13 @@ def main():
         close_delays.append(close[0] - trigger)
         release_delays.append(release[0] - trigger)
         on_times.append(release[0] - close[0])
+        if pulse is not None:
+            left.append((value_at(time, diff, close[0]) - pulse.baseline) / pulse.amplitude)
     figure("rs_close_ns", max(close_delays) * 1e9)
     figure("rs_release_ns", max(release_delays) * 1e9)
     figure("rs_on_ns", min(on_times) * 1e9)
+    if left:
+        figure("rs_close_envelope_pct", max(abs(value) for value in left) * 100)
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ PLOT = Path("doc/pulse_tt.png")
 
 
 def simulate(config, bench):
-    result = subprocess.run(["signoff", "sim", config, bench, "--corner", "tt"],
+    result = subprocess.run(["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0"],
                             capture_output=True, text=True)
     return bench, result
 

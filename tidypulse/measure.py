@@ -34,6 +34,7 @@ class Window:
     end: float
     runs: int
     wrong_runs: int
+    problem: str = ""
 
 
 def trigger_times(time, trig, min_swing=0.5):
@@ -119,7 +120,9 @@ def scan(time, diff, triggers, min_peak, sign=1):
         left = _crossing(time[select[0]:], shape, local, -1, 0.5 * amplitude)
         right = _crossing(time[select[0]:], shape, local, 1, 0.5 * amplitude)
         if left is None or right is None:
-            raise MeasurementError(f"pulse at {trigger * 1e9:.3f} ns has no half-maximum edge in its window")
+            windows[-1].problem = "its pulse has no half-maximum edge in the window"
+            pulses.append(None)
+            continue
         pulses.append(Pulse(float(trigger), baseline, float(sign * diff[top]), amplitude,
                             float(time[top]), right - left))
     return windows, pulses
@@ -129,6 +132,8 @@ def find_pulses(time, diff, triggers, min_peak, sign=1):
     """Exactly one pulse of the right sign per trigger, or MeasurementError."""
     windows, pulses = scan(time, diff, triggers, min_peak, sign)
     for window, pulse in zip(windows, pulses):
+        if pulse is None and window.problem:
+            raise MeasurementError(f"trigger at {window.trigger * 1e9:.3f} ns: {window.problem}")
         if pulse is None:
             raise MeasurementError(
                 f"trigger at {window.trigger * 1e9:.3f} ns: {window.runs} pulses of the right sign "

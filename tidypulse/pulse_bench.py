@@ -47,18 +47,18 @@ alter vw2 dc = {w2}
 alter vw1 dc = {w1}
 alter vw0 dc = {w0}
 save v(trig) v(outp) v(outn) v(xdut.vcm) v(en) v(vdd)
-tran 10p {stop} 0 20p
+tran 10p {stop} 0 {step}
 wrdata {name}.txt v(trig) v(outp) v(outn) v(xdut.vcm) v(en) v(vdd)
 .endc
 .end
 """
 
 
-def simulate(folder, name, code, enable="dc 1", stop=34.5e-9):
+def simulate(folder, name, code, enable="dc 1", stop=24.5e-9, step="20p"):
     deck = DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"],
                        netlist=os.environ["SIGNOFF_NETLIST"], enable=enable,
                        w2=code >> 2 & 1, w1=code >> 1 & 1, w0=code & 1,
-                       stop=f"{stop * 1e9:.1f}n", name=name)
+                       stop=f"{stop * 1e9:.1f}n", step=step, name=name)
     (folder / f"{name}.sp").write_text(deck)
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
@@ -97,7 +97,7 @@ class Search:
 def wake(folder, code):
     """Time from EN to the first trigger from which every pulse is good and the common mode is settled."""
     enable = f"pwl(0 0 {EN_RISE * 1e9:.1f}n 0 {EN_RISE * 1e9 + 0.1:.1f}n 1)"
-    time, diff, triggers, waves = simulate(folder, "wake", code, enable, WAKE_STOP)
+    time, diff, triggers, waves = simulate(folder, "wake", code, enable, WAKE_STOP, "50p")
     en_edge = _rising(time, waves["v(en)"])
     after = triggers[triggers > en_edge]
     _, pulses = scan(time, diff, after, PEAK_ROW)

@@ -8,8 +8,10 @@ C {ipin.sym} -400 -560 0 0 {name=p1 lab=EN}
 C {opin.sym} -400 -520 0 0 {name=p2 lab=NB}
 C {opin.sym} -400 -480 0 0 {name=p3 lab=PB}
 C {opin.sym} -400 -440 0 0 {name=p4 lab=VREF}
-C {iopin.sym} -400 -400 0 1 {name=p5 lab=VDD}
-C {iopin.sym} -400 -360 0 1 {name=p6 lab=VSS}
+C {opin.sym} -400 -400 0 0 {name=p5 lab=REF}
+C {ipin.sym} -400 -360 0 0 {name=p6 lab=REFFB}
+C {iopin.sym} -400 -320 0 1 {name=p7 lab=VDD}
+C {iopin.sym} -400 -280 0 1 {name=p8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -600 0 0 {name=MI1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -52,10 +54,11 @@ C {lab_pin.sym} 1400 -570 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 1380 -600 0 0 {name=l21 lab=VSS}
 T {matched 60k unit, 10 uA at tt} 1440 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1660 -600 0 0 {name=R4 W=1 L=184 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1660 -630 0 0 {name=l22 lab=X}
+C {lab_pin.sym} 1660 -630 0 0 {name=l22 lab=REF}
 C {lab_pin.sym} 1660 -570 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1640 -600 0 0 {name=l24 lab=VSS}
 T {reference, I = VREF / R} 1700 -580 0 0 0.2 0.2 {}
+T {REF and REFFB are joined at the top level, where a probe can open the reference loop} -260 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 -600 0 0 {name=MT W=0.42 L=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -79,7 +82,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 380 -370 0 0 {name=l33 lab=G}
-C {lab_pin.sym} 340 -400 0 0 {name=l34 lab=X}
+C {lab_pin.sym} 340 -400 0 0 {name=l34 lab=REFFB}
 C {lab_pin.sym} 380 -430 0 0 {name=l35 lab=TAIL}
 C {lab_pin.sym} 380 -400 0 0 {name=l36 lab=VDD}
 T {body on VDD for headroom} 400 -380 0 0 0.2 0.2 {}
@@ -115,7 +118,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 -430 0 0 {name=l49 lab=PR}
 C {lab_pin.sym} 1380 -400 0 0 {name=l50 lab=G}
-C {lab_pin.sym} 1420 -370 0 0 {name=l51 lab=X}
+C {lab_pin.sym} 1420 -370 0 0 {name=l51 lab=REF}
 C {lab_pin.sym} 1420 -400 0 0 {name=l52 lab=VSS}
 T {lvt follower, drain headroom} 1440 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 -400 0 0 {name=MPR W=10 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X

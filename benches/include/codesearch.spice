@@ -1,4 +1,4 @@
-* width code search on a three-trigger burst (triggers at 5, 15 and 25 ns)
+* width code search on a two-trigger burst (triggers at 5 and 15 ns), read on the second pulse
 * needs the bench's vw2, vw1, vw0 (bit levels 0 or 1) and nodes outp, outn
 
 .control
@@ -32,13 +32,13 @@ while bit >= 1 | pending < 2
   alter vw2 dc = w2
   alter vw1 dc = w1
   alter vw0 dc = w0
-  tran 10p 36n 0 20p
+  tran 10p 24.5n 0 20p
   let vdiff = v(outp) - v(outn)
-  meas tran base avg vdiff from=24.7n to=25n
-  meas tran top max vdiff from=25n to=35n
+  meas tran base avg vdiff from=14.75n to=15.05n
+  meas tran top max vdiff from=15.05n to=24.5n
   let half = base + (top - base) / 2
-  meas tran left when vdiff=$&half rise=1 td=25n
-  meas tran right when vdiff=$&half fall=1 td=25n
+  meas tran left when vdiff=$&half rise=1 td=15.05n
+  meas tran right when vdiff=$&half fall=1 td=15.05n
   let widths[trial] = right - left
   destroy all
 

@@ -36,6 +36,10 @@ rw1 w1src w1 500
 ew0 w0src 0 w0bit 0 {vdd}
 rw0 w0src w0 500
 
+* start with the trigger latch reset, as EN rising from power-down leaves it; an
+* operating point with EN already high can otherwise settle on the latch's middle state
+.nodeset v(xdut.xtrig.q)=0
+
 xdut vdd 0 en trig w2 w1 w0 rsten test sel1 sel0 phclr outp outn atp atn tidypulse
 
 * mixer gates on each output, pad and probe on each test pin
