@@ -15,7 +15,7 @@ all: netlists
 deps: build/.deps
 
 build/.deps: requirements.txt
-	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --root-user-action=ignore -q -r requirements.txt
 	mkdir -p build && touch $@
 
 netlists: $(NETLISTS)

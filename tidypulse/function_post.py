@@ -21,13 +21,15 @@ def main():
             error = max(error, abs(value_before(time, waves[name], trigger) - target))
     figure("cm_error_mv", error * 1e3)
 
-    # reset pair: close and release after each trigger, on-time between them
+    # reset pair: close and release after each trigger, on-time between them; the first
+    # trigger follows the operating point rather than a pulse, so RS may already be closed
+    # there and open at its EDGE, which is a second release in that window
     level = 0.5 * float(np.max(waves["v(vdd)"]))
     closes = edges(time, waves["v(xdut.rs)"], level, rising=True)
     releases = edges(time, waves["v(xdut.rs)"], level, rising=False)
     _, pulses = scan(time, diff, triggers, PEAK_ROW)
     close_delays, release_delays, on_times, left = [], [], [], []
-    for trigger, pulse in zip(triggers, pulses):
+    for trigger, pulse in list(zip(triggers, pulses))[1:]:
         close = closes[(closes > trigger) & (closes < trigger + 10e-9)]
         release = releases[(releases > trigger) & (releases < trigger + 10e-9)]
         if len(close) != 1 or len(release) != 1 or release[0] < close[0]:

@@ -23,7 +23,44 @@ Figures from the schematic (transistors with junction areas and estimated wire l
 ngspice 45, taken from the run named in each row. The core is not drawn yet, so no
 figure comes from an extracted layout, and no figure comes from the model yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Peak differential envelope (mV) | ≥ 200 | 286 | 251 | not measured | 376 | 368 | pending (ss_hot) |
+| Width at half maximum (ns) | 0.8 to 1.2 | 0.978 | 0.994 | not measured | 1.051 | 0.976 | pending (ss_hot) |
+| Width code chosen | 1 to 6 (own row) | 2 | 0 | not measured | 3 | 4 | pending |
+| Residual, mean + 3σ of 20 samples (mV) | ≤ 3 | 6.71 | 8.96 | 6.22 | 0.64 | 0.80 | pending |
+| Wake-up from EN (ns) | ≤ 500 | 275 | 355 | no settled pulse | 185 | 175 | pending (ss_hot) |
+| Supply power at 100 MHz (mW) | ≤ 2 | 0.796 | | | | | met |
+| Power-down current at 1.98 V, 85 °C (µA) | ≤ 2 | 0.089 (tt process) | 0.016 (ss process) | | 0.574 (ff process) | | met |
+| Held peak against the true peak (%) | ≤ 10 | 22.1 | 62.6 | 39.1 | 4.2 | 7.2 | pending |
+| Function: bad pulses in a 16-trigger burst | 0 | 0 | 0 | 0 | 0 | 2 | tt met, ff_cold pending |
+| VCM and baselines against VDD/3 (mV, own row) | ≤ 20 | 10.6 | 10.6 | 24.7 | 8.1 | 32.2 | pending |
+| RS release after the trigger (ns, own row) | ≤ 9.0 | 8.01 | 8.33 | 8.74 | 7.40 | 7.10 | met |
+| RS on-time (ns, own row) | ≥ 3 | 3.43 | 3.44 | 3.72 | 3.28 | 3.05 | met |
+| Envelope left at RS close (%, own row) | ≤ 1 | 0.22 | 0.13 | 1.43 | 0.91 | 1.55 | pending |
+| Outputs beyond −0.3 V and VDD + 0.3 V across EN edges (mV, own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| VCM buffer phase margin (°) | ≥ 60 | 96.9 | 99.4 | 99.0 | 96.1 | 95.2 | met |
+| Bias loop phase margin (°, own row) | ≥ 60 | 79.3 | 85.3 | 80.6 | 79.2 | 79.2 | met |
+| Jitter, estimate from .noise (ps, stretch) | ≤ 2 | 2.17 | 2.65 | 2.78 | 1.66 | 1.27 | missed, printed |
+
+Every figure above comes from the run `signoff run signoff/tidypulse.toml` of this
+revision's netlists (report in `build/signoff/tidypulse/report.json`), on the schematic,
+except the function, VCM-against-VDD/3 and RS rows at ss_hot and ff_cold and the RS rows at every
+corner, which the same run's waveforms gave through the function post-processing as it
+now stands (the run's own post stopped on an extra RS release at the first trigger, which
+follows the operating point and is now left out). The pulse, power and function figures
+at tt are also printed by `make main`. The reset pair's threshold and on resistance at
+every corner are in `doc/reset_switch.md`, and the plot of the pulse pair at tt is
+`doc/pulse_tt.png`.
+
+The residual misses at tt and the slow corners because the release timer of tp_swctl
+takes its discharge current from small mirror devices: in 3 of 20 samples at tt the
+release moves from 8.0 ns to beyond 9.1 ns, inside the residual window, and the release
+step of about 6 mV is measured there. The nominal sample gives 0.51 mV at tt (`make main`).
+The peak-hold detector's rectifier is too slow and leaks backwards (see
+`doc/failures.md`). At ss_hot the VCM buffer settles 28 mV below VDD/3, so no wake-up
+pulse counts and the pulse bench gives no figure there. Before each pulse the rest
+clamps' release still leaves a wrong-sign dip of about 45 mV for 0.2 ns.
 
 ## Set-up and use
 
@@ -92,7 +129,24 @@ The residual, width and peak measurement is product code in `tidypulse/measure.p
 finds exactly one pulse of the right sign per trigger, at least half the peak row above
 the baseline just before that trigger, or it fails.
 
-CPU_TABLE
+CPU time of one run of each bench at tt, from the whole run above with eight runs at a
+time on eight cores (each residual and pulse run includes its code search):
+
+| Bench | Runs in `signoff run` | CPU time of one run at tt |
+|---|---|---|
+| pulse (command bench, with the 600 ns wake-up run) | 5 | 235 s |
+| residual (16 triggers, reltol 1e-4, 40 ps maximum step) | 100 | 158 s |
+| enedge | 5 | 121 s |
+| function | 5 | 109 s |
+| peakhold | 5 | 92 s |
+| power | 1 | 79 s |
+| jitter | 5 | 62 s |
+| powerdown | 5 | 5 s |
+| vcmstb, biasstb | 5 each | 1 s |
+
+The whole run took 43 minutes on eight cores (317 CPU minutes), over the 30 minutes that
+CI aims at, because of the 100 residual runs. Halving the residual bench's maximum step
+from 40 ps to 20 ps moved the nominal residual at tt by 0.026 mV.
 
 The limits are the specification's, locked in `signoff/tidypulse.limits.toml` (a copy of
 the locked file, never edited). `signoff/tidypulse.toml` includes them, adds the

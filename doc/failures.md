@@ -15,6 +15,12 @@ from schematic simulations at tt unless a corner is named.
 | width and skew moved from pulse to pulse | a pfet parking the PU mirror gate made it restart from VDD each pulse | parking device removed |
 | bank ratio 2.18 to 1 | 4 µm units too small against the fixed capacitance of T | units enlarged to 4.2 µm |
 | a plain inverter for PU switched about 400 ps after PD | one more stage in the buffer path | PU made by a half-size copy of the PD stage into a pfet diode, mirrored onto PU |
+| −64 mV wrong-sign dip before every pulse | channel charge of the rest clamps as CLAMP falls, the pfet clamp one inverter after the nfet clamp | clamps on the aligned pair CLAMP and CLAMPB, clamps narrowed to 20 µm and 50 µm, dummies of 0.3 of each clamp gated by the opposite phase (−45 mV for about 0.2 ns remains, see the pending list) |
+| dummies driven from local inverters gave −116 mV, then +85 mV | each dummy took its charge after its clamp had already released | dummies gated by CLAMPB and CLAMP directly |
+| half-size dummies overcompensated by 40 mV to 70 mV | at these edge rates a clamp puts only about a third of its channel charge on the floating side | dummies of 0.3 of the clamp width |
+| PU capacitor 0.307 mV off at release at ff_cold | not settling but leakage: the L = 0.15 µm mirror output leaked 15 µA to 23 µA through DIBL at 2 V, decaying through the on-time | mirror pair at L = 0.2 µm (0.015 mV), which also brought OUTP and OUTN within 5% of each other |
+| a trickle bias on the PU mirror gate raised the release error to 1.0 mV | DIBL multiplied the trickle | trickle removed, the gate is parked by EN in power-down only |
+| a faster T ramp that centred the code at tt failed at ss_cold | the operating point landed on the middle equilibrium of the loop through the latch, T and the reset inverter | reverted to the first-cut ramp |
 
 ## tp_bias, tp_vcmbuf and tp_swctl
 
@@ -26,7 +32,10 @@ from schematic simulations at tt unless a corner is named.
 | release about 1.5 ns late at ss_cold | timer inverter trip far below VDD/2 | inverter resized |
 | on-time 2.87 ns at ff_cold | a MIM timer capacitor moves with the same corner as res_high_po, spreading the release 1.9 to 1 | timer capacitor made of a pfet in accumulation, whose oxide corner runs the other way (1.57 to 1) |
 | power-down current 1.32 µA at ff_hot | L = 0.15 µm pfets leak about 52 nA/µm there | logic pfets at L = 0.18 µm |
-| CLAMP cleared 0.65 ns after the trigger | five gates from EDGE | EDGE drives the CLAMP gate directly (0.52 ns) |
+| CLAMP cleared 0.65 ns after the trigger | five gates from EDGE | EDGE drives the CLAMP gate directly (0.52 ns), then one final inverter pair for CLAMP and CLAMPB (0.19 ns after EDGE, edges within 11 ps) |
+| RS closed 0.16 ns before the envelope was below 1% of its peak at tt | the close followed T below a low trip, but the envelope ends 2.0 ns to 2.3 ns after EDGE falls whatever T does, because the code search holds the width near 1.0 ns | a close timer started by EDGE falling, with T kept as a guard (closing at the right time over every corner is still open) |
+| release at 9.59 ns at ss_cold | timer ramps sensed at VDD/2 spread 1.59 to 1 over corners | both ramps sensed near the nfet threshold (1.39 to 1) |
+| an RS glitch as EDGE fell | the T trip sat at about 1.1 V, which T barely reached, so the close ramp was never precharged | close ramp precharged during EDGE |
 
 ## tp_tmux and tp_peakhold
 
@@ -36,6 +45,8 @@ from schematic simulations at tt unless a corner is named.
 | held value ran away to 670 mV | the replica device entered triode and capped DP, worse as the held value grew | DP and DN folded through common-gate devices |
 | a bias branch collapsed to 0.05 V | standard pfets need about 1.1 V of source-gate voltage there | low-threshold pfet mirror with bodies on their sources |
 | 7% to 42% overshoot of the held value | a mirror after the rectifier swung 0.3 V at turn-on and its gate charge was copied into the hold capacitor every pulse | rectifier current taken straight into the hold node |
+| held value 12% low at 300 mV and 24% low at 400 mV, about 150 mV with the zero pair (first attempt, in the project) | the rectifier leaks backwards once its drive falls below the held node, and its 0.5 µA class-AB idle current charges the hold capacitor whenever the input equals the held value | second attempt below |
+| held value 14% low at 300 mV and 18% low in the whole circuit (second attempt, not taken into the project) | a precision rectifier with an inverting stage on the summing node has no idle current and cannot conduct backwards, but its output lags the summing node by 0.3 ns to 0.4 ns, longer than the 0.27 ns that a 1 ns pulse spends within 5% of its peak | not fixed; the first attempt stays in the project and the peakhold row stays on the pending list |
 
 ## Benches
 
