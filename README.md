@@ -6,8 +6,9 @@ about 1 ns on OUTP and OUTN, centred on a common mode VCM = VDD/3 that also bias
 mixer gates that follow. A high-pass RC DC block moves the pulse onto VCM, and after each
 pulse a matched pair of nfet_01v8 switches shorts the two filter resistors while rest
 clamps hold the shaper outputs on their rails. The pair releases before the next trigger,
-so its charge injection is common mode and the differential residual in the window from
-9 ns after each trigger to the next stays far below the mixer's feedthrough budget.
+and its charge injection lands on both wires alike. The main figure is the differential
+residual from 9 ns after each trigger to the next, which becomes carrier feedthrough in
+the double-balanced mixer that follows.
 
 ```
 TRIG ──► tp_trigen ──T──► tp_core (tp_shaper ─PU,PD─► tp_dcblock) ──► OUTP, OUTN ──► mixer gates
@@ -20,7 +21,7 @@ EN ──► tp_bias ─NB,PB,VREF─► tp_vcmbuf ──VCM──► tp_core, t
 ## Results
 
 Figures from the schematic (transistors with junction areas and estimated wire loads),
-ngspice 45, taken from the run named in each row. The core is not drawn yet, so no
+ngspice 45, taken from the run named below the table. The core is not drawn yet, so no
 figure comes from an extracted layout, and no figure comes from the model yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Status |
@@ -43,15 +44,12 @@ figure comes from an extracted layout, and no figure comes from the model yet.
 | Bias loop phase margin (°, own row) | ≥ 60 | 79.3 | 85.3 | 80.6 | 79.2 | 79.2 | met |
 | Jitter, estimate from .noise (ps, stretch) | ≤ 2 | 2.17 | 2.65 | 2.78 | 1.66 | 1.27 | missed, printed |
 
-Every figure above comes from the run `signoff run signoff/tidypulse.toml` of this
-revision's netlists (report in `build/signoff/tidypulse/report.json`), on the schematic,
-except the function, VCM-against-VDD/3 and RS rows at ss_hot and ff_cold and the RS rows at every
-corner, which the same run's waveforms gave through the function post-processing as it
-now stands (the run's own post stopped on an extra RS release at the first trigger, which
-follows the operating point and is now left out). The pulse, power and function figures
-at tt are also printed by `make main`. The reset pair's threshold and on resistance at
-every corner are in `doc/reset_switch.md`, and the plot of the pulse pair at tt is
-`doc/pulse_tt.png`.
+Every figure above comes from `signoff run signoff/tidypulse.toml` as `.ci/run` runs it
+on a clean clone of this revision (verdict SIGNOFF OPEN, report in
+`build/signoff/tidypulse/report.json`), on the schematic. The pulse, residual (nominal
+sample), power and function figures at tt are also printed by `make main`. The reset
+pair's threshold and on resistance at every corner are in `doc/reset_switch.md`, and the
+plot of the pulse pair at tt is `doc/pulse_tt.png`.
 
 The residual misses at tt and the slow corners because the release timer of tp_swctl
 takes its discharge current from small mirror devices: in 3 of 20 samples at tt the
@@ -144,8 +142,8 @@ time on eight cores (each residual and pulse run includes its code search):
 | powerdown | 5 | 5 s |
 | vcmstb, biasstb | 5 each | 1 s |
 
-The whole run took 43 minutes on eight cores (317 CPU minutes), over the 30 minutes that
-CI aims at, because of the 100 residual runs. Halving the residual bench's maximum step
+The whole run took 41 to 43 minutes on eight cores (317 CPU minutes), over the 30 minutes
+that CI aims at, because of the 100 residual runs. Halving the residual bench's maximum step
 from 40 ps to 20 ps moved the nominal residual at tt by 0.026 mV.
 
 The limits are the specification's, locked in `signoff/tidypulse.limits.toml` (a copy of

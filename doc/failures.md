@@ -54,3 +54,7 @@ from schematic simulations at tt unless a corner is named.
 |---|---|---|
 | function bench stopped with a time step too small at 104.45 ns, tt | a PWL corner of the trigger at 104.45 ns, where ngspice's breakpoint handling failed | trigger corners placed on the same 0.1 ns grid as the pulse sources |
 | residual post saw 17 triggers | the run stops just after the 17th trigger edge, which closes the last window | the post keeps the first 16 triggers |
+| peak-hold post saw 33 triggers after PHCLR at every corner | the run ended just after the 33rd trigger edge at 365 ns | the transient stops at 364.5 ns |
+| function post found two RS releases after the first trigger at ff_cold | the first trigger follows the operating point, where RS may already be closed, and its EDGE opens RS at once | RS timing is taken from the second trigger on |
+| the pulse bench stopped on a wake-up pulse cut off by the end of its window (ss_hot) | the measurement raised an error for any window whose pulse had no half-maximum edge | such a window holds no valid pulse, and the error is raised only where exactly one pulse per trigger is required |
+| whole run of the first cut: two residual runs at ss_cold had not finished after 20 minutes, and the pulse, function and peak-hold benches started from a half-set trigger latch at some corners | an operating point with EN high can settle on the latch's middle state | `.nodeset` of the latch output to its reset state in the bench fixture; the spurious pulses before the first trigger at ff_cold, from the rest clamps starting open, are still open |
