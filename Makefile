@@ -42,7 +42,8 @@ check: test signoff
 	cat signoff/pending
 
 switch-report: deps netlists
-	$(PYTHON) -m tidypulse.switch_report $(CONFIG) > doc/reset_switch.md
+	$(PYTHON) -m tidypulse.switch_report $(CONFIG) > build/reset_switch.md
+	mv build/reset_switch.md doc/reset_switch.md
 
 clean:
 	rm -rf build
