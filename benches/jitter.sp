@@ -46,9 +46,8 @@ rpdd pdd vdd 1.37k noisy=0
 * dc block on its resting shaper, clamps and reset pair open
 xbiase en nbe pbe vrefe refe refe vdd 0 tp_bias
 xvcme vrefe vcme pbe en vcme vdd 0 tp_vcmbuf
-xe low low high low en nbe pbe vcme outpe outne vdd 0 tp_core
-xloadpe outpe vdd 0 mixload
-xloadne outne vdd 0 mixload
+xe low low high low high en nbe pbe vcme outpe outne vdd 0 tp_core
+xloade outpe outne vdd 0 mixquad
 
 * one pulse for the slopes, clamps and reset pair open
 xbiasf en nbf pbf vreff reff reff vdd 0 tp_bias
@@ -56,9 +55,8 @@ xvcmf vreff vcmf pbf en vcmf vdd 0 tp_vcmbuf
 vtrigf trigf_src 0 pulse(0 {vdd} 2n 100p 100p 4n 20n)
 rtrigf trigf_src trigf 50
 xf trigf high high low en nbf pbf tf edgef vdd 0 tp_trigen
-xcf tf low high low en nbf pbf vcmf outpf outnf vdd 0 tp_core
-xloadpf outpf vdd 0 mixload
-xloadnf outnf vdd 0 mixload
+xcf tf low high low high en nbf pbf vcmf outpf outnf vdd 0 tp_core
+xloadf outpf outnf vdd 0 mixquad
 
 * poly noise check, one filter resistor on 1 pF against a plain resistor on 1 pF (kT/C both)
 xrcheck check_top 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.74 mult=1

@@ -1,26 +1,5 @@
 tidypulse residual in a 100 MHz burst
 .include benches/include/fixture.spice
 .option reltol=1e-4
-
-* mission mode, 100 MHz triggers from 5 ns
-vtrig trigbit 0 pulse(0 1 5n 100p 100p 4.9n 10n)
-ven enbit 0 dc 1
-vrsten rstenbit 0 dc 1
-vtest testbit 0 dc 0
-vsel1 sel1bit 0 dc 0
-vsel0 sel0bit 0 dc 0
-vphclr phclrbit 0 dc 0
-
-.include benches/include/codesearch.spice
-
-* 16 triggers, the last window ends at 165 ns
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=15
-save v(trig) v(outp) v(outn) v(xdut.rs) v(xdut.xcore.pu) v(xdut.xcore.pd)
-tran 10p 166n 0 40p
-wrdata residual.txt v(trig) v(outp) v(outn) v(xdut.rs) v(xdut.xcore.pu) v(xdut.xcore.pd)
-.endc
+.include benches/include/burst.spice
 .end

@@ -9,16 +9,16 @@ vtrig t 0 dc 0
 vclamp clamp 0 {vdd}
 vclampb clampb 0 dc 0
 vrs rs 0 dc 0
+vrsb rsb 0 {vdd}
 vtest test 0 dc 0
 
 * bias, buffer and the loads on VCM: both filter sides on their clamped shaper outputs,
 * the mixer gates and the test mux gates
 xbias en nb pb vref ref ref vdd 0 tp_bias
 xvcm vref fb pb en vcm vdd 0 tp_vcmbuf
-xcore t clamp clampb rs en nb pb vcm outp outn vdd 0 tp_core
+xcore t clamp clampb rs rsb en nb pb vcm outp outn vdd 0 tp_core
 xmux outp outn vcm test 0 0 pb dp dn holdp holdn atp atn vdd 0 tp_tmux
-xloadp outp vdd 0 mixload
-xloadn outn vdd 0 mixload
+xload outp outn vdd 0 mixquad
 cwvcm vcm 0 60f
 
 * Tian probe in the feedback wire: vprobe from vcm (driver) to fb (input), iprobe into fb

@@ -11,8 +11,8 @@ xvcm VREF VCM PB EN VCM VDD VSS tp_vcmbuf
 
 * pulse path
 xtrig TRIG W0 W1 W2 EN NB PB T EDGE VDD VSS tp_trigen
-xswitch EDGE T EN RSTEN NB PB RS CLAMP CLAMPB VDD VSS tp_swctl
-xcore T CLAMP CLAMPB RS EN NB PB VCM OUTP OUTN VDD VSS tp_core
+xswitch EDGE T EN RSTEN NB PB RS RSB CLAMP CLAMPB VDD VSS tp_swctl
+xcore T CLAMP CLAMPB RS RSB EN NB PB VCM OUTP OUTN VDD VSS tp_core
 
 * test path
 xmux OUTP OUTN VCM TEST SEL1 SEL0 PB DP DN HOLDP HOLDN ATP ATN VDD VSS tp_tmux
@@ -22,6 +22,7 @@ xhold DP DN TEST PHCLR NB PB VCM HOLDP HOLDN VDD VSS tp_peakhold
 cwt T VSS 20f
 cwedge EDGE VSS 10f
 cwrs RS VSS 25f
+cwrsb RSB VSS 15f
 cwclamp CLAMP VSS 15f
 cwclampb CLAMPB VSS 15f
 cwref REF VSS 5f

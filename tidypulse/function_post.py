@@ -1,4 +1,4 @@
-"""Post-processing of the function bench: pulse count, common mode and reset timing."""
+"""Post-processing of the function bench: pulse count, common mode, reset timing and the lobe before each pulse."""
 
 import numpy as np
 
@@ -6,11 +6,28 @@ from tidypulse.bench import (PEAK_ROW, edges, fail, figure, load_run, main_guard
                              value_at, value_before)
 from tidypulse.measure import bad_pulses, scan
 
+BURST = 16
+
+
+def closed_spans(time, rs, clamp, triggers, level):
+    """RS close, CLAMP close and RS release after each trigger, one each or a failure."""
+    rs_close = edges(time, rs, level, rising=True)
+    rs_open = edges(time, rs, level, rising=False)
+    clamp_close = edges(time, clamp, level, rising=True)
+    spans = []
+    for trigger in triggers:
+        found = [times[(times > trigger) & (times < trigger + 10e-9)]
+                 for times in (rs_close, clamp_close, rs_open)]
+        if any(len(times) != 1 for times in found) or found[2][0] < found[0][0]:
+            fail(f"trigger at {trigger * 1e9:.2f} ns: RS and CLAMP do not close once before RS releases")
+        spans.append(tuple(float(times[0]) for times in found))
+    return spans
+
 
 def main():
     time, diff, triggers, waves = load_run(run_dir() / "function.txt")
-    if len(triggers) != 16:
-        fail(f"{len(triggers)} triggers in the run, 16 expected")
+    if len(triggers) != BURST:
+        fail(f"{len(triggers)} triggers in the run, {BURST} expected")
     figure("bad_pulses", bad_pulses(time, diff, triggers, PEAK_ROW))
 
     # common mode and both output baselines against VDD/3 before every trigger
@@ -21,29 +38,27 @@ def main():
             error = max(error, abs(value_before(time, waves[name], trigger) - target))
     figure("cm_error_mv", error * 1e3)
 
-    # reset pair: close and release after each trigger, on-time between them; the first
-    # trigger follows the operating point rather than a pulse, so RS may already be closed
-    # there and open at its EDGE, which is a second release in that window
+    # reset timing; the on-time counts only while RS and CLAMP are both closed
     level = 0.5 * float(np.max(waves["v(vdd)"]))
-    closes = edges(time, waves["v(xdut.rs)"], level, rising=True)
-    releases = edges(time, waves["v(xdut.rs)"], level, rising=False)
+    spans = closed_spans(time, waves["v(xdut.rs)"], waves["v(xdut.clamp)"], triggers, level)
+    figure("rs_close_ns", max(close - trigger for trigger, (close, _, _) in zip(triggers, spans)) * 1e9)
+    figure("rs_release_ns", max(release - trigger for trigger, (_, _, release) in zip(triggers, spans)) * 1e9)
+    figure("clamp_lag_ns", max(clamp - close for close, clamp, _ in spans) * 1e9)
+    figure("rs_on_ns", min(release - max(close, clamp) for close, clamp, release in spans) * 1e9)
+
+    # envelope left at the close, and the wrong-sign lobe between each trigger and its peak
     _, pulses = scan(time, diff, triggers, PEAK_ROW)
-    close_delays, release_delays, on_times, left = [], [], [], []
-    for trigger, pulse in list(zip(triggers, pulses))[1:]:
-        close = closes[(closes > trigger) & (closes < trigger + 10e-9)]
-        release = releases[(releases > trigger) & (releases < trigger + 10e-9)]
-        if len(close) != 1 or len(release) != 1 or release[0] < close[0]:
-            fail(f"trigger at {trigger * 1e9:.2f} ns: RS does not close and release once")
-        close_delays.append(close[0] - trigger)
-        release_delays.append(release[0] - trigger)
-        on_times.append(release[0] - close[0])
-        if pulse is not None:
-            left.append((value_at(time, diff, close[0]) - pulse.baseline) / pulse.amplitude)
-    figure("rs_close_ns", max(close_delays) * 1e9)
-    figure("rs_release_ns", max(release_delays) * 1e9)
-    figure("rs_on_ns", min(on_times) * 1e9)
-    if left:
-        figure("rs_close_envelope_pct", max(abs(value) for value in left) * 100)
+    left, lobes = [], []
+    for pulse, (close, _, _) in zip(pulses, spans):
+        if pulse is None:
+            continue
+        left.append(abs(value_at(time, diff, close) - pulse.baseline) / pulse.amplitude)
+        select = (time >= pulse.trigger) & (time <= pulse.peak_time)
+        lobes.append(max(0.0, pulse.baseline - float(np.min(diff[select]))) / pulse.amplitude)
+    if not left:
+        fail("no good pulse in the burst")
+    figure("rs_close_envelope_pct", max(left) * 100)
+    figure("wrong_lobe_pct", max(lobes) * 100)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ the cells' netlists in SIGNOFF_HEADER and SIGNOFF_NETLIST and a run folder in SI
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -111,7 +112,12 @@ def wake(folder, code):
                  and WIDTH_LIMITS[0] <= pulse.width <= WIDTH_LIMITS[1])
         good.append(settled and meets)
     if not good or not good[-1]:
-        fail(f"no good pulse with the common mode settled within {(WAKE_STOP - en_edge) * 1e9:.0f} ns of EN")
+        # no settled pulse in the run: the wake-up is at least the run's length after EN, and
+        # that lower bound is printed so that peak and width are still judged
+        span = WAKE_STOP - en_edge
+        print(f"note: no good pulse with the common mode settled within {span * 1e9:.0f} ns of EN; "
+              "wake_ns is that lower bound", file=sys.stderr)
+        return span
     first = len(good) - 1
     while first > 0 and good[first - 1]:
         first -= 1

@@ -1,4 +1,4 @@
-"""Post-processing of the residual bench: residual and filter capacitor recovery."""
+"""Post-processing of the residual bench: residual, reset release and filter capacitor recovery."""
 
 import numpy as np
 
@@ -6,13 +6,16 @@ from tidypulse.bench import (PEAK_ROW, edges, fail, figure, load_run, main_guard
                              value_at, value_before)
 from tidypulse.measure import find_pulses, residual
 
+TRIGGERS = 16
+SPIKE_SPAN = 0.5e-9
+
 
 def main():
     time, diff, triggers, waves = load_run(run_dir() / "residual.txt")
-    # the run stops just after the edge of a 17th trigger, which closes the last window
-    if len(triggers) < 16:
-        fail(f"{len(triggers)} triggers in the run, 16 expected")
-    triggers = triggers[:16]
+    # the run stops just after the edge of one more trigger, which closes the last window
+    if len(triggers) < TRIGGERS:
+        fail(f"{len(triggers)} triggers in the run, {TRIGGERS} expected")
+    triggers = triggers[:TRIGGERS]
     find_pulses(time, diff, triggers, PEAK_ROW)
 
     worst, windows = residual(time, diff, triggers)
@@ -20,22 +23,35 @@ def main():
     for index, value in enumerate(windows, start=1):
         figure(f"window{index}_mv", value * 1e3)
 
-    # filter capacitor voltage at the last release against its value before that pulse,
-    # taken where RS has fallen to 90% so that the release's own charge is not yet in it
+    # release of the reset pair after each trigger of the measured windows; the release is
+    # where RS has fallen to 90%, before its own charge reaches the outputs
     rs = waves["v(xdut.rs)"]
     vdd = float(np.max(waves["v(trig)"]))
     releases = edges(time, rs, 0.9 * vdd, rising=False)
-    last = triggers[-1]
-    after = releases[(releases > last) & (releases < last + 10e-9)]
-    if len(after) != 1:
-        fail(f"{len(after)} releases of RS after the last trigger, one expected")
+    measured = triggers[-len(windows):]
+    found = []
+    for trigger in measured:
+        after = releases[(releases > trigger) & (releases < trigger + 10e-9)]
+        if len(after) != 1:
+            fail(f"{len(after)} releases of RS after the trigger at {trigger * 1e9:.2f} ns, one expected")
+        found.append(float(after[0]))
+    figure("rs_release_ns", max(release - trigger for trigger, release in zip(measured, found)) * 1e9)
+
+    # the differential spike of the last release and the step that it leaves at 9 ns
+    last, release = measured[-1], found[-1]
+    before = value_before(time, diff, release, span=0.1e-9)
+    select = (time >= release) & (time <= release + SPIKE_SPAN)
+    figure("release_spike_mv", float(np.max(np.abs(diff[select] - before))) * 1e3)
+    figure("release_step_mv", (value_at(time, diff, last + 9e-9) - before) * 1e3)
+
+    # filter capacitor voltage at the last release against its value before that pulse
     errors = {}
     for side, plate, output in (("p", "v(xdut.xcore.pu)", "v(outp)"),
                                 ("n", "v(xdut.xcore.pd)", "v(outn)")):
         voltage = waves[plate] - waves[output]
-        before = value_before(time, voltage, last)
-        errors[side] = value_at(time, voltage, after[0]) - before
-        figure(f"cap_{side}_before_v", before, 6)
+        start = value_before(time, voltage, last)
+        errors[side] = value_at(time, voltage, release) - start
+        figure(f"cap_{side}_before_v", start, 6)
         figure(f"cap_{side}_release_error_mv", errors[side] * 1e3)
     figure("cap_release_difference_mv", (errors["p"] - errors["n"]) * 1e3)
 

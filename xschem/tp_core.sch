@@ -8,6 +8,7 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=T}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=CLAMP}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=CLAMPB}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=RS}
+C {ipin.sym} -400 140 0 0 {name=p13 lab=RSB}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=EN}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=NB}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=PB}

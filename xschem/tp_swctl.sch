@@ -11,6 +11,7 @@ C {ipin.sym} -400 -440 0 0 {name=p4 lab=RSTEN}
 C {ipin.sym} -400 -400 0 0 {name=p5 lab=NB}
 C {ipin.sym} -400 -360 0 0 {name=p6 lab=PB}
 C {opin.sym} -400 -320 0 0 {name=p7 lab=RS}
+C {opin.sym} -400 -300 0 0 {name=p12 lab=RSB}
 C {opin.sym} -400 -280 0 0 {name=p8 lab=CLAMP}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=CLAMPB}
 C {iopin.sym} -400 -200 0 1 {name=p10 lab=VDD}
@@ -774,3 +775,20 @@ C {lab_pin.sym} 1680 1570 0 0 {name=l365 lab=CLAMPB}
 C {lab_pin.sym} 1640 1600 0 0 {name=l366 lab=CLAMPC}
 C {lab_pin.sym} 1680 1630 0 0 {name=l367 lab=VSS}
 C {lab_pin.sym} 1680 1600 0 0 {name=l368 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2000 0 0 {name=MI13P W=2 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 640 2030 0 0 {name=l901 lab=RSB}
+C {lab_pin.sym} 600 2000 0 0 {name=l902 lab=RS}
+C {lab_pin.sym} 640 1970 0 0 {name=l903 lab=VDD}
+C {lab_pin.sym} 640 2000 0 0 {name=l904 lab=VDD}
+T {complement of RS for the VCM dummies} 660 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 2000 0 0 {name=MI13N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 900 1970 0 0 {name=l905 lab=RSB}
+C {lab_pin.sym} 860 2000 0 0 {name=l906 lab=RS}
+C {lab_pin.sym} 900 2030 0 0 {name=l907 lab=VSS}
+C {lab_pin.sym} 900 2000 0 0 {name=l908 lab=VSS}

@@ -42,8 +42,7 @@ rw0 w0src w0 500
 
 xdut vdd 0 en trig w2 w1 w0 rsten test sel1 sel0 phclr outp outn atp atn tidypulse
 
-* mixer gates on each output, pad and probe on each test pin
-xloadp outp vdd 0 mixload
-xloadn outn vdd 0 mixload
+* mixer quad on the outputs, pad and probe on each test pin
+xload outp outn vdd 0 mixquad
 xloadatp atp 0 testload
 xloadatn atn 0 testload
