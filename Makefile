@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-.PHONY: all deps netlists test check main signoff switch-report clean
+.PHONY: all deps netlists test check main signoff switch-report core-timing crossings clean
 
 all: netlists
 
@@ -44,6 +44,14 @@ check: test signoff
 switch-report: deps netlists
 	$(PYTHON) -m tidypulse.switch_report $(CONFIG) > build/reset_switch.md
 	mv build/reset_switch.md doc/reset_switch.md
+
+# one period of tp_core's inputs from the whole circuit, for the bench of the drawn core
+core-timing: deps netlists
+	$(PYTHON) -m tidypulse.core_timing
+
+# crossing runs outside CI, recorded in doc/crossings.md
+crossings: deps netlists
+	$(PYTHON) -m tidypulse.crossings
 
 clean:
 	rm -rf build

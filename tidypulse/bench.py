@@ -1,6 +1,7 @@
 """Shared pieces of the bench scripts: reading a run's waveform and printing figures."""
 
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +12,13 @@ from tidypulse.waveform import WaveformError, column, read_wrdata
 
 PEAK_ROW = 0.200
 CM_TOLERANCE = 0.020
+ROOT = Path(__file__).resolve().parent.parent
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
 
 
 def run_dir():
@@ -18,6 +26,27 @@ def run_dir():
     if not folder:
         fail("SIGNOFF_DIR is not set")
     return Path(folder)
+
+
+def command_bench():
+    """Run folder of a command bench, with its .spiceinit, once the tool's variables are there."""
+    folder = run_dir()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            fail(f"{name} is not set")
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    return folder
+
+
+def run_deck(folder, name, deck):
+    """Write and run one ngspice deck in the run folder; any error fails the bench."""
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text()
+    if result.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in text.splitlines()):
+        fail(f"ngspice failed on {name}.sp, see {name}.log")
 
 
 def fail(message):

@@ -5,27 +5,18 @@ the cells' netlists in SIGNOFF_HEADER and SIGNOFF_NETLIST and a run folder in SI
 """
 
 import os
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from tidypulse.bench import (CM_TOLERANCE, PEAK_ROW, fail, figure, load_run, main_guard,
-                             run_dir, value_before)
+from tidypulse.bench import (CM_TOLERANCE, PEAK_ROW, command_bench, fail, figure, load_run,
+                             main_guard, run_deck, value_before)
 from tidypulse.measure import find_pulses, scan
 
-ROOT = Path(__file__).resolve().parent.parent
 WIDTH_TARGET = 1.0e-9
 WIDTH_LIMITS = (0.8e-9, 1.2e-9)
 EN_RISE = 20e-9
 WAKE_STOP = 620e-9
-
-SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
 
 DECK = """tidypulse pulse bench, code {code}
 .include {header}
@@ -60,13 +51,7 @@ def simulate(folder, name, code, enable="dc 1", stop=24.5e-9, step="20p"):
                        netlist=os.environ["SIGNOFF_NETLIST"], enable=enable,
                        w2=code >> 2 & 1, w1=code >> 1 & 1, w0=code & 1,
                        stop=f"{stop * 1e9:.1f}n", step=step, name=name)
-    (folder / f"{name}.sp").write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text()
-    if result.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in text.splitlines()):
-        fail(f"ngspice failed on {name}.sp, see {name}.log")
+    run_deck(folder, name, deck)
     return load_run(folder / f"{name}.txt")
 
 
@@ -134,12 +119,7 @@ def _rising(time, wave):
 
 
 def main():
-    folder = run_dir()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(name):
-            fail(f"{name} is not set")
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-
+    folder = command_bench()
     search = Search(folder)
     code = search.run()
     pulse = search.last_pulse(code)

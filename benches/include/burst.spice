@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-save v(trig) v(outp) v(outn) v(xdut.rs) v(xdut.xcore.pu) v(xdut.xcore.pd)
+save v(trig) v(outp) v(outn) v(xdut.rs) v(xdut.xcore.pu) v(xdut.xcore.pd) v(xdut.t) v(xdut.rsb) v(xdut.clamp) v(xdut.clampb) v(xdut.vcm)
 tran 10p 166n 0 40p
-wrdata residual.txt v(trig) v(outp) v(outn) v(xdut.rs) v(xdut.xcore.pu) v(xdut.xcore.pd)
+wrdata residual.txt v(trig) v(outp) v(outn) v(xdut.rs) v(xdut.xcore.pu) v(xdut.xcore.pd) v(xdut.t) v(xdut.rsb) v(xdut.clamp) v(xdut.clampb) v(xdut.vcm)
 .endc
