@@ -38,11 +38,13 @@ rw0 w0src w0 500
 
 * start with the trigger latch reset, as EN rising from power-down leaves it; an
 * operating point with EN already high can otherwise settle on the latch's middle state
-.nodeset v(xdut.xtrig.q)=0
+.nodeset v(xdut.xtrig.q)=0 v(xdut.xswitch.armb)=0 v(xdut.xswitch.kb)=0
 
 xdut vdd 0 en trig w2 w1 w0 rsten test sel1 sel0 phclr outp outn atp atn tidypulse
 
-* mixer quad on the outputs, pad and probe on each test pin
-xload outp outn vdd 0 mixquad
+* mixer quad on the outputs, on a supply of its own so that it stays out of the IP's current;
+* pad and probe on each test pin
+vmixer vmixer 0 {vdd}
+xload outp outn vmixer 0 mixquad
 xloadatp atp 0 testload
 xloadatn atn 0 testload
