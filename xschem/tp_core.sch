@@ -8,15 +8,15 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=T}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=CLAMP}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=CLAMPB}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=RS}
-C {ipin.sym} -400 140 0 0 {name=p13 lab=RSB}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=EN}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=NB}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=PB}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=VCM}
-C {opin.sym} -400 320 0 0 {name=p9 lab=OUTP}
-C {opin.sym} -400 360 0 0 {name=p10 lab=OUTN}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=VDD}
-C {iopin.sym} -400 440 0 0 {name=p12 lab=VSS}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=RSB}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=EN}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=NB}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=PB}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=VCM}
+C {opin.sym} -400 360 0 0 {name=p10 lab=OUTP}
+C {opin.sym} -400 400 0 0 {name=p11 lab=OUTN}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=VDD}
+C {iopin.sym} -400 480 0 0 {name=p13 lab=VSS}
 C {tp_shaper.sym} 0 0 0 0 {name=xshaper}
 C {tp_dcblock.sym} 300 0 0 0 {name=xdcblock}
 C {capa.sym} 600 0 0 0 {name=CwPU m=1 value=20f}
@@ -27,29 +27,31 @@ C {capa.sym} 1200 0 0 0 {name=CwOUTP m=1 value=30f}
 T {wire estimate} 1230 -70 0 0 0.2 0.2 {}
 C {capa.sym} 1500 0 0 0 {name=CwOUTN m=1 value=30f}
 T {wire estimate} 1530 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} -100 -90 0 0 {name=l1 lab=T}
-C {lab_pin.sym} -100 -70 0 0 {name=l2 lab=CLAMP}
-C {lab_pin.sym} -100 -50 0 0 {name=l3 lab=CLAMPB}
-C {lab_pin.sym} -100 -30 0 0 {name=l4 lab=EN}
-C {lab_pin.sym} -100 -10 0 0 {name=l5 lab=NB}
-C {lab_pin.sym} -100 10 0 0 {name=l6 lab=PB}
-C {lab_pin.sym} -100 30 0 0 {name=l7 lab=PU}
-C {lab_pin.sym} -100 50 0 0 {name=l8 lab=PD}
-C {lab_pin.sym} -100 70 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} -100 90 0 0 {name=l10 lab=VSS}
-C {lab_pin.sym} 200 -70 0 0 {name=l11 lab=PU}
-C {lab_pin.sym} 200 -50 0 0 {name=l12 lab=PD}
-C {lab_pin.sym} 200 -30 0 0 {name=l13 lab=RS}
-C {lab_pin.sym} 200 -10 0 0 {name=l14 lab=VCM}
-C {lab_pin.sym} 200 10 0 0 {name=l15 lab=OUTP}
-C {lab_pin.sym} 200 30 0 0 {name=l16 lab=OUTN}
-C {lab_pin.sym} 200 50 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 200 70 0 0 {name=l18 lab=VSS}
-C {lab_pin.sym} 600 -30 0 0 {name=l19 lab=PU}
-C {lab_pin.sym} 600 30 0 0 {name=l20 lab=VSS}
-C {lab_pin.sym} 900 -30 0 0 {name=l21 lab=PD}
-C {lab_pin.sym} 900 30 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 1200 -30 0 0 {name=l23 lab=OUTP}
-C {lab_pin.sym} 1200 30 0 0 {name=l24 lab=VSS}
-C {lab_pin.sym} 1500 -30 0 0 {name=l25 lab=OUTN}
-C {lab_pin.sym} 1500 30 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} -100 -100 0 0 {name=l1 lab=T}
+C {lab_pin.sym} -100 -80 0 0 {name=l2 lab=CLAMP}
+C {lab_pin.sym} -100 -60 0 0 {name=l3 lab=CLAMPB}
+C {lab_pin.sym} -100 -40 0 0 {name=l4 lab=EN}
+C {lab_pin.sym} -100 -20 0 0 {name=l5 lab=NB}
+C {lab_pin.sym} -100 0 0 0 {name=l6 lab=PB}
+C {lab_pin.sym} -100 20 0 0 {name=l7 lab=VCM}
+C {lab_pin.sym} -100 40 0 0 {name=l8 lab=PU}
+C {lab_pin.sym} -100 60 0 0 {name=l9 lab=PD}
+C {lab_pin.sym} -100 80 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} -100 100 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 200 -80 0 0 {name=l12 lab=PU}
+C {lab_pin.sym} 200 -60 0 0 {name=l13 lab=PD}
+C {lab_pin.sym} 200 -40 0 0 {name=l14 lab=RS}
+C {lab_pin.sym} 200 -20 0 0 {name=l15 lab=RSB}
+C {lab_pin.sym} 200 0 0 0 {name=l16 lab=VCM}
+C {lab_pin.sym} 200 20 0 0 {name=l17 lab=OUTP}
+C {lab_pin.sym} 200 40 0 0 {name=l18 lab=OUTN}
+C {lab_pin.sym} 200 60 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 200 80 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 600 -30 0 0 {name=l21 lab=PU}
+C {lab_pin.sym} 600 30 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 900 -30 0 0 {name=l23 lab=PD}
+C {lab_pin.sym} 900 30 0 0 {name=l24 lab=VSS}
+C {lab_pin.sym} 1200 -30 0 0 {name=l25 lab=OUTP}
+C {lab_pin.sym} 1200 30 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 1500 -30 0 0 {name=l27 lab=OUTN}
+C {lab_pin.sym} 1500 30 0 0 {name=l28 lab=VSS}

@@ -7,39 +7,42 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -110 80 -110 {}
-L 4 -80 110 80 110 {}
-L 4 -80 -110 -80 110 {}
-L 4 80 -110 80 110 {}
-L 4 -100 -90 -80 -90 {}
-B 5 -102.5 -92.5 -97.5 -87.5 {name=T dir=in}
-T {T} -75 -96 0 0 0.2 0.2 {}
-L 4 -100 -70 -80 -70 {}
-B 5 -102.5 -72.5 -97.5 -67.5 {name=CLAMP dir=in}
-T {CLAMP} -75 -76 0 0 0.2 0.2 {}
-L 4 -100 -50 -80 -50 {}
-B 5 -102.5 -52.5 -97.5 -47.5 {name=CLAMPB dir=in}
-T {CLAMPB} -75 -56 0 0 0.2 0.2 {}
-L 4 -100 -30 -80 -30 {}
-B 5 -102.5 -32.5 -97.5 -27.5 {name=EN dir=in}
-T {EN} -75 -36 0 0 0.2 0.2 {}
-L 4 -100 -10 -80 -10 {}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=NB dir=in}
-T {NB} -75 -16 0 0 0.2 0.2 {}
-L 4 -100 10 -80 10 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=PB dir=in}
-T {PB} -75 4 0 0 0.2 0.2 {}
-L 4 -100 30 -80 30 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=PU dir=out}
-T {PU} -75 24 0 0 0.2 0.2 {}
-L 4 -100 50 -80 50 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=PD dir=out}
-T {PD} -75 44 0 0 0.2 0.2 {}
-L 4 -100 70 -80 70 {}
-B 5 -102.5 67.5 -97.5 72.5 {name=VDD dir=inout}
-T {VDD} -75 64 0 0 0.2 0.2 {}
-L 4 -100 90 -80 90 {}
-B 5 -102.5 87.5 -97.5 92.5 {name=VSS dir=inout}
-T {VSS} -75 84 0 0 0.2 0.2 {}
-T {@symname} -60 115 0 0 0.25 0.25 {}
-T {@name} -60 -135 0 0 0.25 0.25 {}
+L 4 -80 -120 80 -120 {}
+L 4 -80 120 80 120 {}
+L 4 -80 -120 -80 120 {}
+L 4 80 -120 80 120 {}
+L 4 -100 -100 -80 -100 {}
+B 5 -102.5 -102.5 -97.5 -97.5 {name=T dir=in}
+T {T} -75 -106 0 0 0.2 0.2 {}
+L 4 -100 -80 -80 -80 {}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=CLAMP dir=in}
+T {CLAMP} -75 -86 0 0 0.2 0.2 {}
+L 4 -100 -60 -80 -60 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=CLAMPB dir=in}
+T {CLAMPB} -75 -66 0 0 0.2 0.2 {}
+L 4 -100 -40 -80 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=EN dir=in}
+T {EN} -75 -46 0 0 0.2 0.2 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=NB dir=in}
+T {NB} -75 -26 0 0 0.2 0.2 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=PB dir=in}
+T {PB} -75 -6 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VCM dir=inout}
+T {VCM} -75 14 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=PU dir=out}
+T {PU} -75 34 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=PD dir=out}
+T {PD} -75 54 0 0 0.2 0.2 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=VDD dir=inout}
+T {VDD} -75 74 0 0 0.2 0.2 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=VSS dir=inout}
+T {VSS} -75 94 0 0 0.2 0.2 {}
+T {@symname} -60 125 0 0 0.25 0.25 {}
+T {@name} -60 -145 0 0 0.25 0.25 {}

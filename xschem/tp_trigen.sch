@@ -141,7 +141,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {widened for the stack} 330 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 660 0 0 {name=MPTH W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 660 0 0 {name=MPTH W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -151,108 +151,142 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {skewed with MPTH} 930 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 660 0 0 {name=MPQN W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 660 0 0 {name=MPTS W=5.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {drives the starved switches} 1230 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 660 0 0 {name=MNQN W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {1x PB, holds the trip up at slow corners} 1230 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 660 0 0 {name=MPQN W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2 to 1 for equal edges} 1530 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 660 0 0 {name=MPED W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {drives the starved switches} 1530 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 660 0 0 {name=MNQN W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {edge output} 1830 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 660 0 0 {name=MNED W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {2 to 1 for equal edges} 1830 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 660 0 0 {name=MPED W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2 to 1 for equal edges} 2130 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MPENB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {edge output} 2130 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MNED W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 300 880 0 0 {name=MNENB W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {2 to 1 for equal edges} 30 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 880 0 0 {name=MPENB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2 to 1 for equal edges} 330 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 880 0 0 {name=MPC W=50 L=0.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 880 0 0 {name=MNENB W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {10x of PB, charge current} 630 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=MPCS W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {2 to 1 for equal edges} 630 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=MPC W=85 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {charge switch} 930 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 880 0 0 {name=MNCS W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {17x of PB, charge current} 930 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 880 0 0 {name=MPCS W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {discharge switch} 1230 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 880 0 0 {name=MNC W=20 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+T {charge switch, carries both charge currents} 1230 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 880 0 0 {name=MNCS W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {10x of NB, discharge current} 1530 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 880 0 0 {name=MNOFF W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {discharge switch} 1530 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 880 0 0 {name=MNC W=45 L=0.5 nf=9 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {holds T low when off} 1830 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 880 0 0 {name=CB00 W=4.2 L=4.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {bank unit, bit 0} 2130 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MW0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {22.5x of NB, fall faster than the rise} 1830 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 880 0 0 {name=MPK W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {switch scaled with its caps} 30 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=MWOFF0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {weak, sets a low knee} 2130 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=MNK W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {bottom plate low when off} 330 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=CB10 W=4.2 L=4.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {bank unit, bit 1} 630 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1100 0 0 {name=CB11 W=4.2 L=4.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {bank unit, bit 1} 930 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=MW1 W=2 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {lvt, knee below the shaper threshold} 30 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=MPKB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {switch scaled with its caps} 1230 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=MWOFF1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MNKB W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {bottom plate low when off} 1530 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1100 0 0 {name=CB20 W=4.2 L=4.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {bank unit, bit 2} 1830 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1100 0 0 {name=CB21 W=4.2 L=4.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {bank unit, bit 2} 2130 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=CB22 W=4.2 L=4.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {bank unit, bit 2} 30 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1320 0 0 {name=CB23 W=4.2 L=4.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {bank unit, bit 2} 330 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1320 0 0 {name=MW2 W=4 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {2 to 1 for equal edges} 630 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1100 0 0 {name=MPCF W=120 L=0.5 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {switch scaled with its caps} 630 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=MWOFF2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {24x of PB, fast charge up to the knee} 930 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=MPCK W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {bottom plate low when off} 930 1250 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1320 0 0 {name=CwT m=1 value=10f}
-T {wire estimate} 1230 1250 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1320 0 0 {name=CwQN m=1 value=5f}
-T {wire estimate} 1530 1250 0 0 0.2 0.2 {}
+T {fast charge switch} 1230 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=MNOFF W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {holds T low when off} 1530 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1100 0 0 {name=CB00 W=5.6 L=5.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bank unit, bit 0, sets the range with MPC} 1830 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1100 0 0 {name=MW0 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {switch scaled with its caps} 2130 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MWOFF0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {bottom plate low when off} 30 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1320 0 0 {name=CB10 W=5.6 L=5.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bank unit, bit 1} 330 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1320 0 0 {name=CB11 W=5.6 L=5.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bank unit, bit 1} 630 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=MW1 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {switch scaled with its caps} 930 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1320 0 0 {name=MWOFF1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {bottom plate low when off} 1230 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1320 0 0 {name=CB20 W=5.6 L=5.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bank unit, bit 2} 1530 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1320 0 0 {name=CB21 W=5.6 L=5.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bank unit, bit 2} 1830 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1320 0 0 {name=CB22 W=5.6 L=5.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bank unit, bit 2} 2130 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1540 0 0 {name=CB23 W=5.6 L=5.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bank unit, bit 2} 30 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1540 0 0 {name=MW2 W=8 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {switch scaled with its caps} 330 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1540 0 0 {name=MWOFF2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {bottom plate low when off} 630 1470 0 0 0.2 0.2 {}
+C {capa.sym} 900 1540 0 0 {name=CwT m=1 value=10f}
+T {wire estimate} 930 1470 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1540 0 0 {name=CwQN m=1 value=5f}
+T {wire estimate} 1230 1470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=TRIG}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=trig_n}
@@ -366,88 +400,116 @@ C {lab_pin.sym} 880 660 0 0 {name=l110 lab=T}
 C {lab_pin.sym} 920 690 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 920 660 0 0 {name=l112 lab=VSS}
 C {lab_pin.sym} 1220 630 0 0 {name=l113 lab=VDD}
-C {lab_pin.sym} 1180 660 0 0 {name=l114 lab=q}
-C {lab_pin.sym} 1220 690 0 0 {name=l115 lab=q_n}
+C {lab_pin.sym} 1180 660 0 0 {name=l114 lab=PB}
+C {lab_pin.sym} 1220 690 0 0 {name=l115 lab=reset_n}
 C {lab_pin.sym} 1220 660 0 0 {name=l116 lab=VDD}
-C {lab_pin.sym} 1520 630 0 0 {name=l117 lab=q_n}
+C {lab_pin.sym} 1520 630 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 1480 660 0 0 {name=l118 lab=q}
-C {lab_pin.sym} 1520 690 0 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 1520 660 0 0 {name=l120 lab=VSS}
-C {lab_pin.sym} 1820 630 0 0 {name=l121 lab=VDD}
-C {lab_pin.sym} 1780 660 0 0 {name=l122 lab=q_n}
-C {lab_pin.sym} 1820 690 0 0 {name=l123 lab=EDGE}
-C {lab_pin.sym} 1820 660 0 0 {name=l124 lab=VDD}
-C {lab_pin.sym} 2120 630 0 0 {name=l125 lab=EDGE}
+C {lab_pin.sym} 1520 690 0 0 {name=l119 lab=q_n}
+C {lab_pin.sym} 1520 660 0 0 {name=l120 lab=VDD}
+C {lab_pin.sym} 1820 630 0 0 {name=l121 lab=q_n}
+C {lab_pin.sym} 1780 660 0 0 {name=l122 lab=q}
+C {lab_pin.sym} 1820 690 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 1820 660 0 0 {name=l124 lab=VSS}
+C {lab_pin.sym} 2120 630 0 0 {name=l125 lab=VDD}
 C {lab_pin.sym} 2080 660 0 0 {name=l126 lab=q_n}
-C {lab_pin.sym} 2120 690 0 0 {name=l127 lab=VSS}
-C {lab_pin.sym} 2120 660 0 0 {name=l128 lab=VSS}
-C {lab_pin.sym} 20 850 0 0 {name=l129 lab=VDD}
-C {lab_pin.sym} -20 880 0 0 {name=l130 lab=EN}
-C {lab_pin.sym} 20 910 0 0 {name=l131 lab=en_b}
-C {lab_pin.sym} 20 880 0 0 {name=l132 lab=VDD}
-C {lab_pin.sym} 320 850 0 0 {name=l133 lab=en_b}
+C {lab_pin.sym} 2120 690 0 0 {name=l127 lab=EDGE}
+C {lab_pin.sym} 2120 660 0 0 {name=l128 lab=VDD}
+C {lab_pin.sym} 20 850 0 0 {name=l129 lab=EDGE}
+C {lab_pin.sym} -20 880 0 0 {name=l130 lab=q_n}
+C {lab_pin.sym} 20 910 0 0 {name=l131 lab=VSS}
+C {lab_pin.sym} 20 880 0 0 {name=l132 lab=VSS}
+C {lab_pin.sym} 320 850 0 0 {name=l133 lab=VDD}
 C {lab_pin.sym} 280 880 0 0 {name=l134 lab=EN}
-C {lab_pin.sym} 320 910 0 0 {name=l135 lab=VSS}
-C {lab_pin.sym} 320 880 0 0 {name=l136 lab=VSS}
-C {lab_pin.sym} 620 850 0 0 {name=l137 lab=VDD}
-C {lab_pin.sym} 580 880 0 0 {name=l138 lab=PB}
-C {lab_pin.sym} 620 910 0 0 {name=l139 lab=charge_p}
-C {lab_pin.sym} 620 880 0 0 {name=l140 lab=VDD}
-C {lab_pin.sym} 920 850 0 0 {name=l141 lab=charge_p}
-C {lab_pin.sym} 880 880 0 0 {name=l142 lab=q_n}
-C {lab_pin.sym} 920 910 0 0 {name=l143 lab=T}
+C {lab_pin.sym} 320 910 0 0 {name=l135 lab=en_b}
+C {lab_pin.sym} 320 880 0 0 {name=l136 lab=VDD}
+C {lab_pin.sym} 620 850 0 0 {name=l137 lab=en_b}
+C {lab_pin.sym} 580 880 0 0 {name=l138 lab=EN}
+C {lab_pin.sym} 620 910 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 620 880 0 0 {name=l140 lab=VSS}
+C {lab_pin.sym} 920 850 0 0 {name=l141 lab=VDD}
+C {lab_pin.sym} 880 880 0 0 {name=l142 lab=PB}
+C {lab_pin.sym} 920 910 0 0 {name=l143 lab=charge_p}
 C {lab_pin.sym} 920 880 0 0 {name=l144 lab=VDD}
-C {lab_pin.sym} 1220 850 0 0 {name=l145 lab=T}
+C {lab_pin.sym} 1220 850 0 0 {name=l145 lab=charge_p}
 C {lab_pin.sym} 1180 880 0 0 {name=l146 lab=q_n}
-C {lab_pin.sym} 1220 910 0 0 {name=l147 lab=discharge_n}
-C {lab_pin.sym} 1220 880 0 0 {name=l148 lab=VSS}
-C {lab_pin.sym} 1520 850 0 0 {name=l149 lab=discharge_n}
-C {lab_pin.sym} 1480 880 0 0 {name=l150 lab=NB}
-C {lab_pin.sym} 1520 910 0 0 {name=l151 lab=VSS}
+C {lab_pin.sym} 1220 910 0 0 {name=l147 lab=T}
+C {lab_pin.sym} 1220 880 0 0 {name=l148 lab=VDD}
+C {lab_pin.sym} 1520 850 0 0 {name=l149 lab=T}
+C {lab_pin.sym} 1480 880 0 0 {name=l150 lab=q_n}
+C {lab_pin.sym} 1520 910 0 0 {name=l151 lab=discharge_n}
 C {lab_pin.sym} 1520 880 0 0 {name=l152 lab=VSS}
-C {lab_pin.sym} 1820 850 0 0 {name=l153 lab=T}
-C {lab_pin.sym} 1780 880 0 0 {name=l154 lab=en_b}
+C {lab_pin.sym} 1820 850 0 0 {name=l153 lab=discharge_n}
+C {lab_pin.sym} 1780 880 0 0 {name=l154 lab=NB}
 C {lab_pin.sym} 1820 910 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 1820 880 0 0 {name=l156 lab=VSS}
-C {lab_pin.sym} 2100 850 0 0 {name=l157 lab=T}
-C {lab_pin.sym} 2100 910 0 0 {name=l158 lab=bank0}
-C {lab_pin.sym} 20 1070 0 0 {name=l159 lab=bank0}
-C {lab_pin.sym} -20 1100 0 0 {name=l160 lab=W0}
-C {lab_pin.sym} 20 1130 0 0 {name=l161 lab=VSS}
-C {lab_pin.sym} 20 1100 0 0 {name=l162 lab=VSS}
-C {lab_pin.sym} 320 1070 0 0 {name=l163 lab=bank0}
-C {lab_pin.sym} 280 1100 0 0 {name=l164 lab=en_b}
-C {lab_pin.sym} 320 1130 0 0 {name=l165 lab=VSS}
-C {lab_pin.sym} 320 1100 0 0 {name=l166 lab=VSS}
-C {lab_pin.sym} 600 1070 0 0 {name=l167 lab=T}
-C {lab_pin.sym} 600 1130 0 0 {name=l168 lab=bank1}
-C {lab_pin.sym} 900 1070 0 0 {name=l169 lab=T}
-C {lab_pin.sym} 900 1130 0 0 {name=l170 lab=bank1}
-C {lab_pin.sym} 1220 1070 0 0 {name=l171 lab=bank1}
-C {lab_pin.sym} 1180 1100 0 0 {name=l172 lab=W1}
-C {lab_pin.sym} 1220 1130 0 0 {name=l173 lab=VSS}
-C {lab_pin.sym} 1220 1100 0 0 {name=l174 lab=VSS}
-C {lab_pin.sym} 1520 1070 0 0 {name=l175 lab=bank1}
-C {lab_pin.sym} 1480 1100 0 0 {name=l176 lab=en_b}
-C {lab_pin.sym} 1520 1130 0 0 {name=l177 lab=VSS}
-C {lab_pin.sym} 1520 1100 0 0 {name=l178 lab=VSS}
-C {lab_pin.sym} 1800 1070 0 0 {name=l179 lab=T}
-C {lab_pin.sym} 1800 1130 0 0 {name=l180 lab=bank2}
-C {lab_pin.sym} 2100 1070 0 0 {name=l181 lab=T}
-C {lab_pin.sym} 2100 1130 0 0 {name=l182 lab=bank2}
-C {lab_pin.sym} 0 1290 0 0 {name=l183 lab=T}
-C {lab_pin.sym} 0 1350 0 0 {name=l184 lab=bank2}
-C {lab_pin.sym} 300 1290 0 0 {name=l185 lab=T}
-C {lab_pin.sym} 300 1350 0 0 {name=l186 lab=bank2}
-C {lab_pin.sym} 620 1290 0 0 {name=l187 lab=bank2}
-C {lab_pin.sym} 580 1320 0 0 {name=l188 lab=W2}
-C {lab_pin.sym} 620 1350 0 0 {name=l189 lab=VSS}
-C {lab_pin.sym} 620 1320 0 0 {name=l190 lab=VSS}
-C {lab_pin.sym} 920 1290 0 0 {name=l191 lab=bank2}
-C {lab_pin.sym} 880 1320 0 0 {name=l192 lab=en_b}
-C {lab_pin.sym} 920 1350 0 0 {name=l193 lab=VSS}
-C {lab_pin.sym} 920 1320 0 0 {name=l194 lab=VSS}
-C {lab_pin.sym} 1200 1290 0 0 {name=l195 lab=T}
-C {lab_pin.sym} 1200 1350 0 0 {name=l196 lab=VSS}
-C {lab_pin.sym} 1500 1290 0 0 {name=l197 lab=q_n}
-C {lab_pin.sym} 1500 1350 0 0 {name=l198 lab=VSS}
+C {lab_pin.sym} 2120 850 0 0 {name=l157 lab=VDD}
+C {lab_pin.sym} 2080 880 0 0 {name=l158 lab=T}
+C {lab_pin.sym} 2120 910 0 0 {name=l159 lab=knee_b}
+C {lab_pin.sym} 2120 880 0 0 {name=l160 lab=VDD}
+C {lab_pin.sym} 20 1070 0 0 {name=l161 lab=knee_b}
+C {lab_pin.sym} -20 1100 0 0 {name=l162 lab=T}
+C {lab_pin.sym} 20 1130 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 20 1100 0 0 {name=l164 lab=VSS}
+C {lab_pin.sym} 320 1070 0 0 {name=l165 lab=VDD}
+C {lab_pin.sym} 280 1100 0 0 {name=l166 lab=knee_b}
+C {lab_pin.sym} 320 1130 0 0 {name=l167 lab=knee}
+C {lab_pin.sym} 320 1100 0 0 {name=l168 lab=VDD}
+C {lab_pin.sym} 620 1070 0 0 {name=l169 lab=knee}
+C {lab_pin.sym} 580 1100 0 0 {name=l170 lab=knee_b}
+C {lab_pin.sym} 620 1130 0 0 {name=l171 lab=VSS}
+C {lab_pin.sym} 620 1100 0 0 {name=l172 lab=VSS}
+C {lab_pin.sym} 920 1070 0 0 {name=l173 lab=VDD}
+C {lab_pin.sym} 880 1100 0 0 {name=l174 lab=PB}
+C {lab_pin.sym} 920 1130 0 0 {name=l175 lab=fast_p}
+C {lab_pin.sym} 920 1100 0 0 {name=l176 lab=VDD}
+C {lab_pin.sym} 1220 1070 0 0 {name=l177 lab=fast_p}
+C {lab_pin.sym} 1180 1100 0 0 {name=l178 lab=knee}
+C {lab_pin.sym} 1220 1130 0 0 {name=l179 lab=charge_p}
+C {lab_pin.sym} 1220 1100 0 0 {name=l180 lab=VDD}
+C {lab_pin.sym} 1520 1070 0 0 {name=l181 lab=T}
+C {lab_pin.sym} 1480 1100 0 0 {name=l182 lab=en_b}
+C {lab_pin.sym} 1520 1130 0 0 {name=l183 lab=VSS}
+C {lab_pin.sym} 1520 1100 0 0 {name=l184 lab=VSS}
+C {lab_pin.sym} 1800 1070 0 0 {name=l185 lab=T}
+C {lab_pin.sym} 1800 1130 0 0 {name=l186 lab=bank0}
+C {lab_pin.sym} 2120 1070 0 0 {name=l187 lab=bank0}
+C {lab_pin.sym} 2080 1100 0 0 {name=l188 lab=W0}
+C {lab_pin.sym} 2120 1130 0 0 {name=l189 lab=VSS}
+C {lab_pin.sym} 2120 1100 0 0 {name=l190 lab=VSS}
+C {lab_pin.sym} 20 1290 0 0 {name=l191 lab=bank0}
+C {lab_pin.sym} -20 1320 0 0 {name=l192 lab=en_b}
+C {lab_pin.sym} 20 1350 0 0 {name=l193 lab=VSS}
+C {lab_pin.sym} 20 1320 0 0 {name=l194 lab=VSS}
+C {lab_pin.sym} 300 1290 0 0 {name=l195 lab=T}
+C {lab_pin.sym} 300 1350 0 0 {name=l196 lab=bank1}
+C {lab_pin.sym} 600 1290 0 0 {name=l197 lab=T}
+C {lab_pin.sym} 600 1350 0 0 {name=l198 lab=bank1}
+C {lab_pin.sym} 920 1290 0 0 {name=l199 lab=bank1}
+C {lab_pin.sym} 880 1320 0 0 {name=l200 lab=W1}
+C {lab_pin.sym} 920 1350 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 920 1320 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 1220 1290 0 0 {name=l203 lab=bank1}
+C {lab_pin.sym} 1180 1320 0 0 {name=l204 lab=en_b}
+C {lab_pin.sym} 1220 1350 0 0 {name=l205 lab=VSS}
+C {lab_pin.sym} 1220 1320 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 1500 1290 0 0 {name=l207 lab=T}
+C {lab_pin.sym} 1500 1350 0 0 {name=l208 lab=bank2}
+C {lab_pin.sym} 1800 1290 0 0 {name=l209 lab=T}
+C {lab_pin.sym} 1800 1350 0 0 {name=l210 lab=bank2}
+C {lab_pin.sym} 2100 1290 0 0 {name=l211 lab=T}
+C {lab_pin.sym} 2100 1350 0 0 {name=l212 lab=bank2}
+C {lab_pin.sym} 0 1510 0 0 {name=l213 lab=T}
+C {lab_pin.sym} 0 1570 0 0 {name=l214 lab=bank2}
+C {lab_pin.sym} 320 1510 0 0 {name=l215 lab=bank2}
+C {lab_pin.sym} 280 1540 0 0 {name=l216 lab=W2}
+C {lab_pin.sym} 320 1570 0 0 {name=l217 lab=VSS}
+C {lab_pin.sym} 320 1540 0 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 620 1510 0 0 {name=l219 lab=bank2}
+C {lab_pin.sym} 580 1540 0 0 {name=l220 lab=en_b}
+C {lab_pin.sym} 620 1570 0 0 {name=l221 lab=VSS}
+C {lab_pin.sym} 620 1540 0 0 {name=l222 lab=VSS}
+C {lab_pin.sym} 900 1510 0 0 {name=l223 lab=T}
+C {lab_pin.sym} 900 1570 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 1200 1510 0 0 {name=l225 lab=q_n}
+C {lab_pin.sym} 1200 1570 0 0 {name=l226 lab=VSS}
