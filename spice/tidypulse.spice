@@ -22,7 +22,7 @@ xhold DP DN TEST PHCLR NB PB VCM HOLDP HOLDN VDD VSS tp_peakhold
 cwt T VSS 20f
 cwedge EDGE VSS 10f
 cwrs RS VSS 25f
-cwrsb RSB VSS 15f
+cwrsb RSB VSS 25f
 cwclamp CLAMP VSS 15f
 cwclampb CLAMPB VSS 15f
 cwref REF VSS 5f
