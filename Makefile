@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-.PHONY: all deps netlists test check main signoff switch-report core-timing crossings clean
+.PHONY: all deps netlists test check main signoff switch-report core-timing crossings layout layout-png clean
 
 all: netlists
 
@@ -44,6 +44,18 @@ check: test signoff
 switch-report: deps netlists
 	$(PYTHON) -m tidypulse.switch_report $(CONFIG) > build/reset_switch.md
 	mv build/reset_switch.md doc/reset_switch.md
+
+# tp_core drawn by its script; generated subcells are rewritten from scratch each time
+layout: build/layout/tp_core.gds
+
+build/layout/tp_core.gds: layout/tp_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/tp_core.tcl </dev/null
+	test -s $@
+
+layout-png: build/layout/tp_core.gds
+	$(PYTHON) layout/render.py $< doc/tp_core_layout.png
 
 # one period of tp_core's inputs from the whole circuit, for the bench of the drawn core
 core-timing: deps netlists

@@ -19,14 +19,6 @@ C {iopin.sym} -400 440 0 0 {name=p12 lab=VDD}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=VSS}
 C {tp_shaper.sym} 0 0 0 0 {name=xshaper}
 C {tp_dcblock.sym} 300 0 0 0 {name=xdcblock}
-C {capa.sym} 600 0 0 0 {name=CwPU m=1 value=20f}
-T {wire estimate} 630 -70 0 0 0.2 0.2 {}
-C {capa.sym} 900 0 0 0 {name=CwPD m=1 value=20f}
-T {wire estimate} 930 -70 0 0 0.2 0.2 {}
-C {capa.sym} 1200 0 0 0 {name=CwOUTP m=1 value=30f}
-T {wire estimate} 1230 -70 0 0 0.2 0.2 {}
-C {capa.sym} 1500 0 0 0 {name=CwOUTN m=1 value=30f}
-T {wire estimate} 1530 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 -100 0 0 {name=l1 lab=T}
 C {lab_pin.sym} -100 -80 0 0 {name=l2 lab=CLAMP}
 C {lab_pin.sym} -100 -60 0 0 {name=l3 lab=CLAMPB}
@@ -47,11 +39,3 @@ C {lab_pin.sym} 200 20 0 0 {name=l17 lab=OUTP}
 C {lab_pin.sym} 200 40 0 0 {name=l18 lab=OUTN}
 C {lab_pin.sym} 200 60 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 200 80 0 0 {name=l20 lab=VSS}
-C {lab_pin.sym} 600 -30 0 0 {name=l21 lab=PU}
-C {lab_pin.sym} 600 30 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 900 -30 0 0 {name=l23 lab=PD}
-C {lab_pin.sym} 900 30 0 0 {name=l24 lab=VSS}
-C {lab_pin.sym} 1200 -30 0 0 {name=l25 lab=OUTP}
-C {lab_pin.sym} 1200 30 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} 1500 -30 0 0 {name=l27 lab=OUTN}
-C {lab_pin.sym} 1500 30 0 0 {name=l28 lab=VSS}

@@ -1,0 +1,695 @@
+drc off
+snap internal
+cellname rename (UNNAMED) tp_core
+load tp_core
+tech unlock *
+
+# drawing helpers, all in um
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via {kind x y {w 0} {h 0}} {
+    array set size {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
+    set hw [expr {max($w, $size($kind)) / 2.0}]
+    set hh [expr {max($h, $size($kind)) / 2.0}]
+    box [expr {$x - $hw}]um [expr {$y - $hh}]um [expr {$x + $hw}]um [expr {$y + $hh}]um
+    switch $kind {
+        mcon {sky130::mcon_draw}
+        via1 {sky130::via1_draw}
+        via2 {sky130::via2_draw}
+        via3 {sky130::via3_draw}
+    }
+}
+
+# via stack from m1 (1), m2 (2) or m3 (3) up to m4, with pads for the area rule
+proc stack {x y from to} {
+    set vias {1 via1 2 via2 3 via3}
+    for {set i $from} {$i < $to} {incr i} {
+        via [dict get $vias $i] $x $y
+        if {$i > $from} {rect m$i [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]}
+    }
+}
+
+proc hwire {layer x1 x2 y w} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 w} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
+}
+
+# device placement, centred on x y
+proc place {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set b [box values]
+    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2}]
+    set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2}]
+    move to [expr {round($x * 200) - $cx + [lindex $b 0]}]i [expr {round($y * 200) - $cy + [lindex $b 1]}]i
+    select clear
+}
+
+# transistors: strips are the source and drain contacts, numbered from the left
+proc mos {name model x y w l nf} {
+    place $name sky130_fd_pr__$model $x $y w $w l $l nf $nf guard 0 viagate 0
+    if {$l < 0.185} {
+        set pitch [expr {$nf > 1 ? 0.48 : 0.44}]
+    } else {
+        set pitch [expr {$l + 0.29}]
+    }
+    set half [expr {round($w * 100) / 200.0}]
+    set pad [expr {$half + ([string match p* $model] ? 0.32 : 0.275)}]
+    set ::dev($name) [dict create x $x y $y w $w l $l nf $nf pitch $pitch half $half pad $pad \
+        padw [expr {max($l / 2.0, 0.165)}] alternate [expr {$l < 0.26 && $nf > 1}]]
+}
+
+proc d {name key} {dict get $::dev($name) $key}
+
+proc sx {name k} {expr {[d $name x] + ($k - [d $name nf] / 2.0) * [d $name pitch]}}
+
+proc fx {name f} {expr {[d $name x] + ($f - ([d $name nf] - 1) / 2.0) * [d $name pitch]}}
+
+# contact row of the gate, 1 above the channel, -1 below
+proc gy {name side} {expr {[d $name y] + $side * [d $name pad]}}
+
+proc hasgate {name f side} {
+    if {![d $name alternate]} {return 1}
+    expr {($f % 2 == 1) == ($side > 0)}
+}
+
+# li bar over the gate contacts of fingers first..last on one side
+proc gatebar {name side first last {x1 {}} {x2 {}}} {
+    set fs {}
+    for {set f $first} {$f <= $last} {incr f} {
+        if {[hasgate $name $f $side]} {lappend fs $f}
+    }
+    set w [d $name padw]
+    if {$x1 eq {}} {set x1 [expr {[fx $name [lindex $fs 0]] - $w}]}
+    if {$x2 eq {}} {set x2 [expr {[fx $name [lindex $fs end]] + $w}]}
+    set y [gy $name $side]
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+
+# both gate bars joined by a li column past one end, taken to a m2 pad at the device centre
+proc gateend {name end {dy 0}} {
+    set nf [d $name nf]
+    if {$end > 0} {
+        set x [expr {[sx $name $nf] + 0.5}]
+        gatebar $name 1 0 [expr {$nf - 1}] {} [expr {$x + 0.085}]
+        gatebar $name -1 0 [expr {$nf - 1}] {} [expr {$x + 0.085}]
+    } else {
+        set x [expr {[sx $name 0] - 0.5}]
+        gatebar $name 1 0 [expr {$nf - 1}] [expr {$x - 0.085}] {}
+        gatebar $name -1 0 [expr {$nf - 1}] [expr {$x - 0.085}] {}
+    }
+    rect li [expr {$x - 0.085}] [expr {[gy $name -1] - 0.085}] [expr {$x + 0.085}] [expr {[gy $name 1] + 0.085}]
+    via mcon $x [expr {[d $name y] + $dy}]
+    via via1 $x [expr {[d $name y] + $dy}]
+    return $x
+}
+
+# gate bar taken to a m2 track through a m1 stub at strip k
+proc gatestub {name side k ytrack} {
+    set x [sx $name $k]
+    set y [gy $name $side]
+    box [expr {$x - 0.085}]um [expr {$y - 0.085}]um [expr {$x + 0.085}]um [expr {$y + 0.085}]um
+    paint mcon
+    rect m1 [expr {$x - 0.145}] [expr {min($y, $ytrack) - 0.115}] [expr {$x + 0.145}] [expr {max($y, $ytrack) + 0.115}]
+    via via1 $x $ytrack
+}
+
+# dummy finger f tied to strip k by li
+proc tiegate {name f k side} {
+    set x [sx $name $k]
+    set y [gy $name $side]
+    set e [expr {[d $name y] + $side * [d $name half]}]
+    rect li [expr {$x - 0.085}] [expr {min($e, $y - 0.085)}] [expr {$x + 0.085}] [expr {max($e, $y + 0.085)}]
+    set fxx [fx $name $f]
+    rect li [expr {min($x, $fxx) - 0.085}] [expr {$y - 0.085}] [expr {max($x, $fxx) + 0.085}] [expr {$y + 0.085}]
+}
+
+# strip k taken up or down on m1 to a m2 track
+proc sd {name k ytrack} {
+    set x [sx $name $k]
+    set side [expr {$ytrack > [d $name y] ? 1 : -1}]
+    set e [expr {[d $name y] + $side * [d $name half]}]
+    rect m1 [expr {$x - 0.115}] [expr {min($e, $ytrack)}] [expr {$x + 0.115}] [expr {max($e, $ytrack)}]
+    via via1 $x $ytrack
+}
+
+# strips first..last joined by a m1 bar on a m2 track
+proc comb {name first last ytrack} {
+    set side [expr {$ytrack > [d $name y] ? 1 : -1}]
+    set e [expr {[d $name y] + $side * [d $name half]}]
+    for {set k $first} {$k <= $last} {incr k} {
+        set x [sx $name $k]
+        rect m1 [expr {$x - 0.115}] [expr {min($e, $ytrack)}] [expr {$x + 0.115}] [expr {max($e, $ytrack)}]
+    }
+    rect m1 [expr {[sx $name $first] - 0.115}] [expr {$ytrack - 0.15}] [expr {[sx $name $last] + 0.115}] [expr {$ytrack + 0.15}]
+    for {set k $first} {$k <= $last} {incr k 2} {
+        via via1 [sx $name $k] $ytrack
+    }
+}
+
+proc track {x1 x2 y} {hwire m2 $x1 $x2 $y 0.4}
+
+proc feed {x y1 y2} {
+    vwire m3 $x $y1 $y2 0.5
+    via via2 $x $y1
+    via via2 $x $y2
+}
+
+# vertical tap column with its m1, psc in p-substrate or p-well, nsc in n-well
+proc tap {x y1 y2 {kind psc}} {
+    box [expr {$x - 0.085}]um ${y1}um [expr {$x + 0.085}]um ${y2}um
+    paint $kind
+    box [expr {$x - 0.085}]um [expr {$y1 - 0.08}]um [expr {$x + 0.085}]um [expr {$y2 + 0.08}]um
+    paint li
+    box [expr {$x - 0.21}]um [expr {$y1 - 0.21}]um [expr {$x + 0.21}]um [expr {$y2 + 0.21}]um
+    paint [expr {$kind eq "psc" ? "psd" : "nsd"}]
+    box [expr {$x - 0.085}]um [expr {$y1 + 0.2}]um [expr {$x + 0.085}]um [expr {$y2 - 0.2}]um
+    sky130::mcon_draw
+    rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+}
+
+# ---------------------------------------------------------------------------
+# filter and decoupling capacitors
+set pitch 30.0
+set unit 27.0
+set ych 92.5
+set half 4.6
+set row(0) [expr {$ych - $half - $unit / 2}]
+set row(1) [expr {$ych + $half + $unit / 2}]
+
+proc capx {column} {expr {($column - 2) * $::pitch}}
+
+# rows AAVBB over BBVAA: common centroid, and each row holds one unit of every kind per side
+set units {
+    CP0 0 0 A  CP1 0 1 A  CV0 0 2 V  CN0 0 3 B  CN1 0 4 B
+    CN2 1 0 B  CN3 1 1 B  CV1 1 2 V  CP2 1 3 A  CP3 1 4 A
+}
+foreach {name r c kind} $units {
+    place $name sky130_fd_pr__cap_mim_m3_1 [expr {[capx $c] + 0.73}] $row($r) w $unit l $unit
+}
+
+# channel between the rows: slot L holds PU (m2) under OUTP (m4), slot U PD under OUTN,
+# and every unit reaches its slot through a m3 tab (bottom plate) and a m4 tab (top plate)
+set slotl [expr {$ych - 1.4}]
+set slotu [expr {$ych + 1.4}]
+set ctop0 [expr {$ych - $half}]
+set cbot1 [expr {$ych + $half}]
+set arrayx [expr {[capx 4] + 9.5}]
+set edgex 83.0
+
+proc bottomtab {x from slot} {
+    vwire m3 $x $from $slot 1.0
+    via via2 $x $slot 0.8 0.8
+}
+
+proc toptab {x from slot} {
+    vwire m4 $x $from $slot 1.0
+}
+
+# m4 tab that crosses the nearer slot on m3; dir is 1 from row 0, -1 from row 1
+proc hoptab {x from dir to} {
+    set near [expr {$::ych - $dir * 2.94}]
+    set far [expr {$::ych + $dir * 0.08}]
+    vwire m4 $x $from [expr {$near + $dir * 0.16}] 1.0
+    via via3 $x $near
+    vwire m3 $x [expr {$near - $dir * 0.1}] [expr {$far + $dir * 0.1}] 0.5
+    via via3 $x $far
+    vwire m4 $x [expr {$far - $dir * 0.16}] $to 1.0
+}
+
+foreach {name r c kind} $units {
+    set x [capx $c]
+    if {$kind eq "V"} continue
+    if {$r == 0} {
+        set from [expr {$ctop0 - 0.5}]
+        if {$kind eq "A"} {
+            bottomtab [expr {$x - 9}] $from $slotl
+            toptab [expr {$x + 3}] $from $slotl
+        } else {
+            bottomtab [expr {$x - 9}] $from $slotu
+            hoptab [expr {$x + 3}] $from 1 $slotu
+        }
+    } else {
+        set from [expr {$cbot1 + 0.5}]
+        if {$kind eq "B"} {
+            bottomtab [expr {$x + 9}] $from $slotu
+            toptab [expr {$x - 3}] $from $slotu
+        } else {
+            bottomtab [expr {$x + 9}] $from $slotl
+            hoptab [expr {$x - 3}] $from -1 $slotl
+        }
+    }
+}
+foreach layer {m2 m4} {
+    hwire $layer [expr {0.5 - $edgex}] $arrayx $slotl 2.0
+    hwire $layer [expr {-$arrayx}] [expr {$edgex - 0.5}] $slotu 2.0
+}
+
+# decoupling column: VSS plates joined on m3, VCM plates across the slots on m3
+vwire m3 -9 [expr {$ctop0 - 0.5}] [expr {$cbot1 + 0.5}] 1.0
+vwire m4 3 [expr {$ctop0 - 0.5}] [expr {$ych - 2.78}] 1.0
+via via3 3 [expr {$ych - 2.94}]
+vwire m3 3 [expr {$ych - 3.04}] [expr {$ych + 3.04}] 0.5
+via via3 3 [expr {$ych + 2.94}]
+vwire m4 3 [expr {$ych + 2.78}] [expr {$cbot1 + 0.5}] 1.0
+
+# ---------------------------------------------------------------------------
+# reset pair, its RSB copies and the clamps in one p-well on VCM inside deep n-well
+set ya 39.6
+set yb [expr {$ya - 7.7}]
+set yc [expr {$yb - 8.3}]
+set yd [expr {$yc - 7.7}]
+set ye [expr {$yd - 4.5}]
+set feedx {RS 13.2 RSB 14.1 CLAMP 15.0 CLAMPB 15.9 VCM 16.8 OUT 17.7}
+proc fdx {net side} {expr {$side * [dict get $::feedx $net]}}
+
+# two dummy fingers at each end share the diffusion; drains in P N N P order
+proc pairrow {name y gate} {
+    mos $name nfet_01v8 0 $y 5 0.15 28
+    gatebar $name 1 3 25
+    gatebar $name -1 2 24
+    tiegate $name 0 0 -1
+    tiegate $name 1 1 1
+    tiegate $name 26 27 -1
+    tiegate $name 27 28 1
+}
+set order {P N N P P N N P P N N P}
+
+pairrow MR $ya RS
+foreach k {6 14 22} {gatestub MR 1 $k [expr {$ya + 3.25}]}
+foreach k {5 11 17 23} {gatestub MR -1 $k [expr {$ya - 3.25}]}
+for {set i 0} {$i < 12} {incr i} {
+    sd MR [expr {2 * $i + 3}] [expr {$ya + ([lindex $order $i] eq "P" ? 3.85 : 4.45)}]
+}
+for {set k 4} {$k <= 24} {incr k 2} {sd MR $k [expr {$ya - 3.85}]}
+comb MR 0 2 [expr {$ya - 3.85}]
+comb MR 26 28 [expr {$ya - 3.85}]
+
+pairrow MD $yb RSB
+foreach k {7 13 15 21} {gatestub MD 1 $k [expr {$yb + 3.25}]}
+foreach k {6 14 22} {gatestub MD -1 $k [expr {$yb - 3.25}]}
+for {set k 0} {$k <= 28} {incr k} {
+    sd MD $k [expr {$yb + ($k % 2 == 0 ? 3.85 : -3.85)}]
+}
+
+pairrow MC $yc CLAMP
+foreach k {7 13 15 21} {gatestub MC 1 $k [expr {$yc + 3.25}]}
+foreach k {6 14 22} {gatestub MC -1 $k [expr {$yc - 3.25}]}
+for {set i 0} {$i < 12} {incr i} {
+    sd MC [expr {2 * $i + 3}] [expr {$yc - ([lindex $order $i] eq "P" ? 3.85 : 4.45)}]
+}
+for {set k 4} {$k <= 24} {incr k 2} {sd MC $k [expr {$yc + 3.85}]}
+comb MC 0 2 [expr {$yc + 3.85}]
+comb MC 26 28 [expr {$yc + 3.85}]
+
+# clamp charge dummies: PU and PD copies outside, VCM copies inside, one gate bar
+mos MNUD nfet_01v8 -7.6 $yd 5 0.15 6
+mos MNUV nfet_01v8 -3.8 $yd 5 0.15 6
+mos MNDV nfet_01v8 3.8 $yd 5 0.15 6
+mos MNDD nfet_01v8 7.6 $yd 5 0.15 6
+set left [gateend MNUD -1]
+set right [gateend MNDD 1]
+foreach side {1 -1} {
+    rect li $left [expr {[gy MNUD $side] - 0.085}] $right [expr {[gy MNUD $side] + 0.085}]
+}
+comb MNUD 0 6 [expr {$yc - 3.85}]
+comb MNDD 0 6 [expr {$yc - 4.45}]
+comb MNUV 0 6 [expr {$yd - 3.25}]
+comb MNDV 0 6 [expr {$yd - 3.25}]
+
+# weak rest switches, gates joined across the axis
+mos MNUR nfet_01v8 -1.5 $ye 0.42 1.0 1
+mos MNDR nfet_01v8 1.5 $ye 0.42 1.0 1
+gatebar MNUR 1 0 0 {} [fx MNDR 0]
+gatebar MNUR -1 0 0
+gatebar MNDR -1 0 0
+sd MNUR 1 [expr {$yd - 3.25}]
+sd MNDR 0 [expr {$yd - 3.25}]
+sd MNUR 0 [expr {$ye - 1.05}]
+sd MNDR 1 [expr {$ye - 1.05}]
+via mcon 0 [gy MNUR 1]
+via via1 0 [gy MNUR 1]
+
+# block tracks
+set x [fdx RS 1]
+foreach y [list [expr {$ya + 3.25}] [expr {$ya - 3.25}]] {track -$x $x $y}
+set x [fdx RSB 1]
+foreach y [list [expr {$yb + 3.25}] [expr {$yb - 3.25}]] {track -$x $x $y}
+set x [fdx CLAMP 1]
+foreach y [list [expr {$yc + 3.25}] [expr {$yc - 3.25}]] {track -$x $x $y}
+set x [fdx VCM 1]
+set vcmtracks [list [expr {$ya - 3.85}] [expr {$yb - 3.85}] [expr {$yc + 3.85}] [expr {$yd - 3.25}]]
+foreach y $vcmtracks {track -$x $x $y}
+track -8 [expr {[sx MR 25] + 0.2}] [expr {$ya + 3.85}]
+track [expr {[sx MR 5] - 0.2}] 8 [expr {$ya + 4.45}]
+track [fdx OUT -1] [expr {[sx MC 25] + 0.2}] [expr {$yc - 3.85}]
+track [expr {[sx MC 5] - 0.2}] [fdx OUT 1] [expr {$yc - 4.45}]
+track [fdx OUT -1] [expr {[sx MNUR 0] + 0.2}] [expr {$ye - 1.05}]
+track [expr {[sx MNDR 1] - 0.2}] [fdx OUT 1] [expr {$ye - 1.05}]
+track $left [fdx CLAMPB -1] $yd
+track $right [fdx CLAMPB 1] $yd
+set restx 18.6
+track 0 $restx [gy MNUR 1]
+
+# p-well taps on VCM, both sides
+set tapy1 [expr {$ye - 1.0}]
+set tapy2 [expr {$ya + 3.0}]
+foreach side {-1 1} {
+    set x [expr {$side * 10.5}]
+    tap $x $tapy1 $tapy2
+    foreach y $vcmtracks {via via1 $x $y}
+}
+
+# deep n-well with its n-well ring on VDD
+set dnw [list -12.33 [expr {$ye - 2.53}] 12.33 [expr {$ya + 4.63}]]
+box [lindex $dnw 0]um [lindex $dnw 1]um [lindex $dnw 2]um [lindex $dnw 3]um
+sky130::deep_nwell_draw
+
+# ---------------------------------------------------------------------------
+# filter resistors: RP and RN between dummy strips, dummies shorted onto VCM
+set yr 51.0
+place RR sky130_fd_pr__res_high_po_1p41 0 $yr l 4.74 nx 4 guard 0
+set yout [expr {$yr - 3.37}]
+set yvcm [expr {$yr + 3.37}]
+rect m1 -3.49 [expr {$yvcm - 0.2}] 3.49 [expr {$yvcm + 0.2}]
+foreach side {-1 1} {
+    rect m1 [expr {$side * 3.49}] $yout [expr {$side * 3.25}] $yvcm
+}
+foreach side {-1 1} {
+    set x [expr {$side * 0.945}]
+    stack $x $yout 1 4
+    hwire m4 $x [expr {$side * 83}] $yout 1.0
+}
+hwire m2 [fdx VCM -1] [fdx VCM 1] $yvcm 0.6
+foreach x {-0.945 0 0.945} {via via1 $x $yvcm}
+
+# row A drains up to the output lines
+foreach side {-1 1} {
+    set x [expr {$side * 8}]
+    set y [expr {$ya + ($side < 0 ? 3.85 : 4.45)}]
+    vwire m3 $x $y $yout 0.5
+    via via2 $x $y
+    via via3 $x $yout
+}
+
+# VCM from the decoupling column
+set yvss [expr {$ych - 33.6}]
+vwire m4 0 [expr {$row(0) - 13.0}] $yvcm 1.0
+stack 0 $yvcm 2 4
+
+# VSS strap under the array, shorted dummy strips at both ends
+hwire m3 -78.8 78.8 $yvss 1.0
+vwire m3 -9 $yvss [expr {$row(0) - 13.2}] 1.0
+foreach side {-1 1} {
+    set capm [expr {$side * 77.6}]
+    foreach r {0 1} {
+        place CD$r[expr {$side > 0 ? "R" : "L"}] sky130_fd_pr__cap_mim_m3_1 [expr {$capm + 0.73}] $row($r) w 2 l $unit
+        rect m4 $capm [expr {$row($r) - 1}] [expr {$capm + 2.6}] [expr {$row($r) + 1}]
+    }
+    set x [expr {$side * 78.3}]
+    vwire m3 $x [expr {$yvss - 0.5}] [expr {$row(1) - 13}] 1.0
+}
+
+# risers: PU and OUTP on the left, PD and OUTN on the right
+foreach side {-1 1} {
+    set x [expr {$side * 82}]
+    set slot [expr {$side < 0 ? $slotl : $slotu}]
+    via via2 $x $slot 0.8 0.8
+    vwire m4 $x $yout [expr {$slot + 1}] 2.0
+}
+
+# ---------------------------------------------------------------------------
+# shaper: PU path on the left, PD path in the mirrored places on the right
+set yp 49.0
+set yn [expr {$yp - 12.85}]
+set ypu 56.0
+set top [expr {$yp + 5.75}]
+set tsrc [expr {$yp - 5.75}]
+set tmid [expr {$yp - 6.35}]
+set tgate [expr {$yp - 6.95}]
+set tx [expr {$yp - 7.55}]
+set tvss [expr {$yn - 5.25}]
+
+# PU side, pfets in one n-well
+mos MPOFFG pfet_01v8 -75.0 $yp 0.42 0.15 1
+mos MPOFFT pfet_01v8 -73.8 $yp 0.42 0.15 1
+mos MPOFFU pfet_01v8 -72.6 $yp 0.42 0.15 1
+mos MPXL pfet_01v8 -67.5 $yp 10.25 0.5 4
+mos MPU pfet_01v8 -61.26 $yp 10.25 0.5 8
+mos MPXD pfet_01v8 -54.0 $yp 4 0.2 1
+mos MPUS pfet_01v8 -52.5 $yp 4 0.2 2
+rect nwell -77.0 [expr {$yp - 6.2}] -50.6 [expr {$yp + 6.3}]
+tap -76.3 [expr {$yp - 5}] [expr {$yp + 5.9}] nsc
+tap -51.2 [expr {$yp - 5}] [expr {$yp + 5.9}] nsc
+foreach x {-76.3 -51.2} {via via1 $x $top}
+
+set xen [gateend MPOFFG -1]
+gatebar MPOFFG 1 0 0 {} [expr {[fx MPOFFU 0] + 0.165}]
+gatebar MPOFFG -1 0 0 {} [expr {[fx MPOFFU 0] + 0.165}]
+set xpb [gateend MPXL -1]
+gatebar MPXL 1 0 3 {} [expr {[fx MPU 7] + 0.25}]
+gatebar MPXL -1 0 3 {} [expr {[fx MPU 7] + 0.25}]
+set xpg [gateend MPXD -1 -1.0]
+gatebar MPXD 1 0 0 {} [expr {[fx MPUS 1] + 0.165}]
+gatebar MPXD -1 0 0 {} [expr {[fx MPUS 1] + 0.165}]
+
+foreach name {MPOFFG MPOFFT MPOFFU} {sd $name 0 $top}
+sd MPOFFG 1 $tgate
+sd MPOFFT 1 $tmid
+sd MPOFFU 1 $tsrc
+for {set k 0} {$k <= 4} {incr k} {sd MPXL $k [expr {$k % 2 ? $tmid : $top}]}
+for {set k 0} {$k <= 8} {incr k} {sd MPU $k [expr {$k % 2 ? $tsrc : $top}]}
+sd MPXD 0 $tmid
+sd MPXD 1 $tgate
+sd MPUS 0 $tsrc
+sd MPUS 2 $tsrc
+sd MPUS 1 $ypu
+
+track -76.3 -51.2 $top
+track [sx MPOFFU 1] [sx MPUS 2] $tsrc
+track [sx MPOFFT 1] [sx MPXD 0] $tmid
+track [sx MPOFFG 1] [sx MPXD 1] $tgate
+hwire m2 -82 [fdx OUT -1] $ypu 0.6
+via via2 -82 $ypu
+vwire m3 -82 $ypu $slotl 1.0
+via via2 [fdx OUT -1] $ypu
+vwire m3 [fdx OUT -1] $ypu [expr {$ye - 1.05}] 0.5
+foreach y [list [expr {$yc - 3.85}] [expr {$ye - 1.05}]] {via via2 [fdx OUT -1] $y}
+
+# pu_gate: diode gate down to its track
+set x [expr {$xpg - 1.2}]
+hwire m2 $xpg $x [expr {$yp - 1.0}] 0.4
+vwire m3 $x [expr {$yp - 1.0}] $tgate 0.5
+via via2 $x [expr {$yp - 1.0}]
+via via2 $x $tgate
+
+# PU side nfets
+mos MNX nfet_01v8 -62.0 $yn 5 0.15 1
+mos MNXS nfet_01v8 -58.0 $yn 9.25 0.5 1
+mos MNOFFX nfet_01v8 -55.0 $yn 0.42 0.15 1
+set xt [gateend MNX -1]
+set xnb [gateend MNXS -1]
+set xenb [gateend MNOFFX -1]
+sd MNX 0 $tgate
+sd MNX 1 $tx
+sd MNXS 1 $tx
+sd MNXS 0 $tvss
+sd MNOFFX 0 $tx
+sd MNOFFX 1 $tvss
+track [sx MNX 1] [sx MNOFFX 0] $tx
+tap -64.5 [expr {$yn - 4}] [expr {$yn + 4}]
+tap -53.8 [expr {$yn - 4}] [expr {$yn + 4}]
+track -64.5 -53.8 $tvss
+foreach x {-64.5 -53.8} {
+    rect m1 [expr {$x - 0.145}] $tvss [expr {$x + 0.145}] [expr {$yn - 4}]
+    via via1 $x $tvss
+}
+
+# PD side, upper row in the mirrored places of MPOFFU, MPU and MPUS
+mos MNOFFD nfet_01v8 72.6 $yp 0.42 0.15 1
+mos MND nfet_01v8 61.26 $yp 3.125 0.5 8
+mos MNDS nfet_01v8 52.5 $yp 5 0.15 2
+set xtr [gateend MNDS 1]
+set xnbr [gateend MND 1]
+set xenbr [gateend MNOFFD 1]
+sd MNOFFD 0 $tsrc
+sd MNOFFD 1 $top
+for {set k 0} {$k <= 8} {incr k} {sd MND $k [expr {$k % 2 ? $tsrc : $top}]}
+sd MNDS 0 $tsrc
+sd MNDS 2 $tsrc
+sd MNDS 1 $ypu
+tap 51.2 [expr {$yp - 5}] [expr {$yp + 5.9}]
+tap 76.3 [expr {$yp - 5}] [expr {$yp + 5.9}]
+foreach x {51.2 76.3} {via via1 $x $top}
+track 51.2 76.3 $top
+track [sx MNDS 0] [sx MNOFFD 0] $tsrc
+hwire m2 [fdx OUT 1] 82 $ypu 0.6
+via via2 82 $ypu
+vwire m3 82 $ypu $slotu 1.0
+via via2 [fdx OUT 1] $ypu
+vwire m3 [fdx OUT 1] $ypu [expr {$ye - 1.05}] 0.5
+foreach y [list [expr {$yc - 4.45}] [expr {$ye - 1.05}]] {via via2 [fdx OUT 1] $y}
+
+# rest and enable inverters
+mos MNR nfet_01v8_lvt 57.0 $yn 2 0.15 1
+mos MPR pfet_01v8 59.5 $yn 0.42 1.0 1
+mos MPEN pfet_01v8 63.0 $yn 1 0.15 1
+mos MNEN nfet_01v8 65.5 $yn 0.5 0.15 1
+rect nwell 58.0 [expr {$yn - 1.9}] 63.9 [expr {$yn + 1.9}]
+tap 61.4 [expr {$yn - 0.6}] [expr {$yn + 0.6}] nsc
+tap 55.6 [expr {$yn - 1}] [expr {$yn + 1}]
+tap 67.0 [expr {$yn - 1}] [expr {$yn + 1}]
+set xmnr [gateend MNR -1 -0.5]
+set xmpr [gateend MPR -1 0.4]
+set xmpen [gateend MPEN 1 0.3]
+set xmnen [gateend MNEN 1 -0.4]
+set trest [expr {$yn + 1.8}]
+set tenb [expr {$yn + 2.4}]
+set tvdd2 [expr {$yn - 1.6}]
+set tvss2 [expr {$yn - 2.2}]
+sd MNR 1 $trest
+sd MPR 0 $trest
+sd MPEN 0 $tenb
+sd MNEN 0 $tenb
+sd MNR 0 $tvss2
+sd MNEN 1 $tvss2
+sd MPR 1 $tvdd2
+sd MPEN 1 $tvdd2
+foreach x {55.6 67.0} {
+    rect m1 [expr {$x - 0.145}] $tvss2 [expr {$x + 0.145}] [expr {$yn - 1}]
+    via via1 $x $tvss2
+}
+rect m1 61.255 $tvdd2 61.545 [expr {$yn - 0.6}]
+via via1 61.4 $tvdd2
+track $restx [sx MPR 0] $trest
+track [sx MPEN 0] 74.5 $tenb
+track 55.6 67.0 $tvss2
+track [sx MPR 1] [sx MPEN 1] $tvdd2
+vwire m3 $restx [gy MNUR 1] $trest 0.5
+via via2 $restx [gy MNUR 1]
+via via2 $restx $trest
+
+# ---------------------------------------------------------------------------
+# gate feeds, supplies and ports along the bottom edge
+set rail(VSS) 1.0
+set rail(VDD) 2.2
+set join {T 3.3 NB 4.1 EN 4.9 ENB 5.7 RS 6.5 RSB 7.3 CLAMP 8.1 CLAMPB 8.9}
+hwire m2 -83 83 $rail(VSS) 1.0
+hwire m2 -83 83 $rail(VDD) 1.0
+
+# feed x, the y it starts at, and whether it stops at the bottom edge as a port
+set feeds [list \
+    EN -77.0 $yp 1  PB -70.6 $yp 1  T -63.8 $yn 1  NB -59.9 $yn 1  ENB -56.8 $yn 0 \
+    T 55.0 $yp 0  NB 69.0 $yp 0  ENB 74.5 $yp 0  EN 68.0 [expr {$yn + 0.3}] 0]
+foreach {net x y port} $feeds {
+    set ybot [expr {$port ? 0 : [dict get $join $net]}]
+    if {$net ne "PB"} {
+        set yj [dict get $join $net]
+        via via2 $x $yj
+    }
+    vwire m3 $x $y $ybot 0.5
+    via via2 $x $y
+}
+hwire m2 $xen -77.0 $yp 0.4
+hwire m2 $xpb -70.6 $yp 0.4
+hwire m2 $xt -63.8 $yn 0.4
+hwire m2 $xnb -59.9 $yn 0.4
+hwire m2 $xenb -56.8 $yn 0.4
+hwire m2 $xtr 55.0 $yp 0.4
+hwire m2 $xnbr 69.0 $yp 0.4
+hwire m2 $xenbr 74.5 $yp 0.4
+hwire m2 $xmnr 55.0 [expr {$yn - 0.5}] 0.4
+hwire m2 $xmpr 55.0 [expr {$yn + 0.4}] 0.4
+hwire m2 $xmpen 68.0 [expr {$yn + 0.3}] 0.4
+hwire m2 $xmnen 68.0 [expr {$yn - 0.4}] 0.4
+via via2 74.5 $tenb
+via via2 55.0 [expr {$yn - 0.5}]
+via via2 55.0 [expr {$yn + 0.4}]
+via via2 68.0 [expr {$yn - 0.4}]
+hwire m2 -63.8 55.0 [dict get $join T] 0.4
+hwire m2 -59.9 69.0 [dict get $join NB] 0.4
+hwire m2 -77.0 68.0 [dict get $join EN] 0.4
+hwire m2 -56.8 74.5 [dict get $join ENB] 0.4
+
+# block gates joined under the well, ports in the middle
+set portx {RS -1.35 RSB -0.45 CLAMP 0.45 CLAMPB 1.35}
+foreach net {RS RSB CLAMP CLAMPB} {
+    set yj [dict get $join $net]
+    set x [fdx $net 1]
+    hwire m2 -$x $x $yj 0.4
+    foreach side {-1 1} {via via2 [expr {$side * $x}] $yj}
+    set px [dict get $portx $net]
+    vwire m3 $px 0 $yj 0.5
+    via via2 $px $yj
+}
+foreach side {-1 1} {
+    vwire m3 [fdx RS $side] [expr {$ya + 3.25}] [dict get $join RS] 0.5
+    foreach y [list [expr {$ya + 3.25}] [expr {$ya - 3.25}]] {via via2 [fdx RS $side] $y}
+    vwire m3 [fdx RSB $side] [expr {$yb + 3.25}] [dict get $join RSB] 0.5
+    foreach y [list [expr {$yb + 3.25}] [expr {$yb - 3.25}]] {via via2 [fdx RSB $side] $y}
+    vwire m3 [fdx CLAMP $side] [expr {$yc + 3.25}] [dict get $join CLAMP] 0.5
+    foreach y [list [expr {$yc + 3.25}] [expr {$yc - 3.25}]] {via via2 [fdx CLAMP $side] $y}
+    vwire m3 [fdx CLAMPB $side] $yd [dict get $join CLAMPB] 0.5
+    via via2 [fdx CLAMPB $side] $yd
+    vwire m3 [fdx VCM $side] $yvcm [expr {$side < 0 ? 0 : [lindex $vcmtracks end]}] 0.5
+    foreach y [concat $yvcm $vcmtracks] {via via2 [fdx VCM $side] $y}
+}
+
+# supplies down to the rails
+proc drop {x y1 net} {
+    vwire m3 $x $y1 $::rail($net) 0.5
+    via via2 $x $y1
+    via via2 $x $::rail($net)
+}
+track -51.2 -50.6 $top
+drop -50.6 $top VDD
+drop 61.4 $tvdd2 VDD
+drop -53.8 $tvss VSS
+drop 76.3 $top VSS
+drop 67.0 $tvss2 VSS
+foreach side {-1 1} {
+    set x [expr {$side * 78.3}]
+    vwire m3 $x $yvss $rail(VSS) 1.0
+    via via2 $x $rail(VSS) 0.8 0.8
+}
+
+# deep n-well ring to VDD
+set ybot [expr {[lindex $dnw 1] - 0.03}]
+box -10um [expr {$ybot - 0.085}]um 10um [expr {$ybot + 0.085}]um
+sky130::mcon_draw
+foreach side {-1 1} {
+    set x [expr {$side * 11.0}]
+    rect m1 [expr {$side * 10.0}] [expr {$ybot - 0.145}] $x [expr {$ybot + 0.145}]
+    vwire m1 $x [expr {$ybot + 0.145}] $rail(VDD) 0.3
+    via via1 $x $rail(VDD)
+}
+
+# ---------------------------------------------------------------------------
+# ports at the edge, in the schematic's order, and the shaper outputs for probing
+proc pin {name layer x y index} {
+    box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    label $name FreeSans 0.5um 0 0 0 c $layer
+    if {$index > 0} {port make $index}
+}
+set ports [list \
+    T m3 -63.8 0.2  CLAMP m3 0.45 0.2  CLAMPB m3 1.35 0.2  RS m3 -1.35 0.2  RSB m3 -0.45 0.2 \
+    EN m3 -77.0 0.2  NB m3 -59.9 0.2  PB m3 -70.6 0.2  VCM m3 -16.8 0.2 \
+    OUTP m4 -82.8 $yout  OUTN m4 82.8 $yout  VDD m2 -82.8 $rail(VDD)  VSS m2 -82.8 $rail(VSS)]
+set index 0
+foreach {name layer x y} $ports {pin $name $layer $x $y [incr index]}
+pin PU m2 -40.0 $ypu 0
+pin PD m2 40.0 $ypu 0
+
+select top cell
+writeall force
+gds write tp_core.gds
+quit -noprompt
