@@ -48,7 +48,7 @@ switch-report: deps netlists
 # tp_core drawn by its script; generated subcells are rewritten from scratch each time
 layout: build/layout/tp_core.gds
 
-build/layout/tp_core.gds: layout/tp_core.tcl
+build/layout/tp_core.gds: layout/tp_core.tcl build/netlist/tp_core.spice
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/tp_core.tcl </dev/null

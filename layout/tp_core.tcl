@@ -54,14 +54,35 @@ proc place {name device x y args} {
     select clear
 }
 
+# device sizes from the schematic's netlist
+set netlist [file join [file dirname [file normalize [info script]]] .. build netlist tp_core.spice]
+set channel [open $netlist]
+foreach line [split [string map {"\n+" " "} [read $channel]] \n] {
+    if {![regexp {^X(\w+) } $line -> name]} continue
+    set w [set l [set nf 1]]
+    regexp { W=([0-9.]+)} $line -> w
+    regexp { L=([0-9.]+)} $line -> l
+    regexp { nf=([0-9]+)} $line -> nf
+    set size($name) [list $w $l $nf]
+}
+close $channel
+
+# fingers of at most 7.5 um: a wider device is split in two until it fits
+proc fingers {name} {
+    lassign $::size($name) w l nf
+    while {$w / $nf > 7.5} {set nf [expr {$nf * 2}]}
+    list [expr {$w / double($nf)}] $l $nf
+}
+
+proc pitchof {l nf} {
+    if {$l < 0.185} {return [expr {$nf > 1 ? 0.48 : 0.44}]}
+    expr {$l + 0.29}
+}
+
 # transistors: strips are the source and drain contacts, numbered from the left
 proc mos {name model x y w l nf} {
     place $name sky130_fd_pr__$model $x $y w $w l $l nf $nf guard 0 viagate 0
-    if {$l < 0.185} {
-        set pitch [expr {$nf > 1 ? 0.48 : 0.44}]
-    } else {
-        set pitch [expr {$l + 0.29}]
-    }
+    set pitch [pitchof $l $nf]
     set half [expr {round($w * 100) / 200.0}]
     set pad [expr {$half + ([string match p* $model] ? 0.32 : 0.275)}]
     set ::dev($name) [dict create x $x y $y w $w l $l nf $nf pitch $pitch half $half pad $pad \
@@ -429,129 +450,149 @@ foreach side {-1 1} {
 
 # ---------------------------------------------------------------------------
 # shaper: PU path on the left, PD path in the mirrored places on the right
-set yp 49.0
-set yn [expr {$yp - 12.85}]
+proc span {name} {
+    lassign [fingers $name] w l nf
+    expr {$nf * [pitchof $l $nf] / 2.0}
+}
+proc half {name} {expr {round([lindex [fingers $name] 0] * 100) / 200.0}}
+proc device {name model x y} {mos $name $model $x $y {*}[fingers $name]}
+proc next {prev gap name} {expr {[d $prev x] + [span $prev] + $gap + [span $name]}}
+proc last {name} {sx $name [d $name nf]}
+
 set ypu 56.0
-set top [expr {$yp + 5.75}]
-set tsrc [expr {$yp - 5.75}]
-set tmid [expr {$yp - 6.35}]
-set tgate [expr {$yp - 6.95}]
-set tx [expr {$yp - 7.55}]
-set tvss [expr {$yn - 5.25}]
+set top [expr {$ypu - 0.8}]
+set hp [tcl::mathfunc::max {*}[lmap n {MPOFFG MPXL MPU MPXD MPUS MNDS MND MNOFFD} {half $n}]]
+set yp [expr {$top - 0.6 - $hp}]
+set tsrc [expr {$yp - $hp - 0.6}]
+set tmid [expr {$tsrc - 0.6}]
+set tgate [expr {$tmid - 0.6}]
+set tx [expr {$tgate - 0.6}]
+set hn [tcl::mathfunc::max {*}[lmap n {MNX MNXS MNOFFX} {half $n}]]
+set yn [expr {$tx - 0.6 - $hn}]
+set tvss [expr {$yn - $hn - 0.6}]
 
-# PU side, pfets in one n-well
-mos MPOFFG pfet_01v8 -75.0 $yp 0.42 0.15 1
-mos MPOFFT pfet_01v8 -73.8 $yp 0.42 0.15 1
-mos MPOFFU pfet_01v8 -72.6 $yp 0.42 0.15 1
-mos MPXL pfet_01v8 -67.5 $yp 10.25 0.5 4
-mos MPU pfet_01v8 -61.26 $yp 10.25 0.5 8
-mos MPXD pfet_01v8 -54.0 $yp 4 0.2 1
-mos MPUS pfet_01v8 -52.5 $yp 4 0.2 2
-rect nwell -77.0 [expr {$yp - 6.2}] -50.6 [expr {$yp + 6.3}]
-tap -76.3 [expr {$yp - 5}] [expr {$yp + 5.9}] nsc
-tap -51.2 [expr {$yp - 5}] [expr {$yp + 5.9}] nsc
-foreach x {-76.3 -51.2} {via via1 $x $top}
+# PU side pfets in one n-well: power-down switches, mirror pair, output pair
+set ntap1 -76.8
+device MPOFFG pfet_01v8 [expr {-76.0 + 0.5 + [span MPOFFG]}] $yp
+device MPOFFT pfet_01v8 [next MPOFFG 0.8 MPOFFT] $yp
+device MPOFFU pfet_01v8 [next MPOFFT 0.8 MPOFFU] $yp
+device MPXL pfet_01v8 [next MPOFFU 2.3 MPXL] $yp
+device MPU pfet_01v8 [next MPXL 2.0 MPU] $yp
+device MPXD pfet_01v8 [next MPU 1.3 MPXD] $yp
+device MPUS pfet_01v8 [next MPXD 0.77 MPUS] $yp
+set ntap2 [expr {[last MPUS] + 1.0}]
+rect nwell [expr {$ntap1 - 0.6}] [expr {$yp - $hp - 0.5}] [expr {$ntap2 + 0.6}] [expr {$top + 0.5}]
+foreach x [list $ntap1 $ntap2] {
+    tap $x [expr {$yp - $hp}] $top nsc
+    via via1 $x $top
+}
 
+# a tap between the mirror pair and the output source keeps every diffusion within 15 um of one
+set ntapm [expr {[last MPXL] + 1.0}]
+proc midtap {x kind} {
+    tap $x [expr {$::yp - $::hp + 0.4}] [expr {$::yp + $::hp - 0.4}] $kind
+    rect m1 [expr {$x - 0.145}] [expr {$::yp + $::hp - 0.4}] [expr {$x + 0.145}] $::top
+    via via1 $x $::top
+}
+midtap $ntapm nsc
 set xen [gateend MPOFFG -1]
-gatebar MPOFFG 1 0 0 {} [expr {[fx MPOFFU 0] + 0.165}]
-gatebar MPOFFG -1 0 0 {} [expr {[fx MPOFFU 0] + 0.165}]
 set xpb [gateend MPXL -1]
-gatebar MPXL 1 0 3 {} [expr {[fx MPU 7] + 0.25}]
-gatebar MPXL -1 0 3 {} [expr {[fx MPU 7] + 0.25}]
 set xpg [gateend MPXD -1 -1.0]
-gatebar MPXD 1 0 0 {} [expr {[fx MPUS 1] + 0.165}]
-gatebar MPXD -1 0 0 {} [expr {[fx MPUS 1] + 0.165}]
-
+foreach side {1 -1} {
+    gatebar MPOFFG $side 0 0 {} [expr {[fx MPOFFU 0] + [d MPOFFU padw]}]
+    gatebar MPXL $side 0 [expr {[d MPXL nf] - 1}] {} [expr {[fx MPU [expr {[d MPU nf] - 1}]] + [d MPU padw]}]
+    gatebar MPXD $side 0 0 {} [expr {[fx MPUS [expr {[d MPUS nf] - 1}]] + [d MPUS padw]}]
+}
 foreach name {MPOFFG MPOFFT MPOFFU} {sd $name 0 $top}
 sd MPOFFG 1 $tgate
 sd MPOFFT 1 $tmid
 sd MPOFFU 1 $tsrc
-for {set k 0} {$k <= 4} {incr k} {sd MPXL $k [expr {$k % 2 ? $tmid : $top}]}
-for {set k 0} {$k <= 8} {incr k} {sd MPU $k [expr {$k % 2 ? $tsrc : $top}]}
+for {set k 0} {$k <= [d MPXL nf]} {incr k} {sd MPXL $k [expr {$k % 2 ? $tmid : $top}]}
+for {set k 0} {$k <= [d MPU nf]} {incr k} {sd MPU $k [expr {$k % 2 ? $tsrc : $top}]}
 sd MPXD 0 $tmid
 sd MPXD 1 $tgate
-sd MPUS 0 $tsrc
-sd MPUS 2 $tsrc
-sd MPUS 1 $ypu
-
-track -76.3 -51.2 $top
-track [sx MPOFFU 1] [sx MPUS 2] $tsrc
+for {set k 0} {$k <= [d MPUS nf]} {incr k} {sd MPUS $k [expr {$k % 2 ? $ypu : $tsrc}]}
+track $ntap1 [expr {$ntap2 + 0.6}] $top
+track [sx MPOFFU 1] [last MPUS] $tsrc
 track [sx MPOFFT 1] [sx MPXD 0] $tmid
-track [sx MPOFFG 1] [sx MPXD 1] $tgate
-hwire m2 -82 [fdx OUT -1] $ypu 0.6
-via via2 -82 $ypu
-vwire m3 -82 $ypu $slotl 1.0
-via via2 [fdx OUT -1] $ypu
-vwire m3 [fdx OUT -1] $ypu [expr {$ye - 1.05}] 0.5
-foreach y [list [expr {$yc - 3.85}] [expr {$ye - 1.05}]] {via via2 [fdx OUT -1] $y}
 
-# pu_gate: diode gate down to its track
+# pu_gate: the diode's gate down to its track
 set x [expr {$xpg - 1.2}]
 hwire m2 $xpg $x [expr {$yp - 1.0}] 0.4
 vwire m3 $x [expr {$yp - 1.0}] $tgate 0.5
 via via2 $x [expr {$yp - 1.0}]
 via via2 $x $tgate
 
-# PU side nfets
-mos MNX nfet_01v8 -62.0 $yn 5 0.15 1
-mos MNXS nfet_01v8 -58.0 $yn 9.25 0.5 1
-mos MNOFFX nfet_01v8 -55.0 $yn 0.42 0.15 1
-set xt [gateend MNX -1]
-set xnb [gateend MNXS -1]
-set xenb [gateend MNOFFX -1]
-sd MNX 0 $tgate
-sd MNX 1 $tx
-sd MNXS 1 $tx
-sd MNXS 0 $tvss
+# PU side nfets: input switch, its starved source, power-down pull-down
+set xt [expr {[d MPXL x] - 1.0}]
+device MNX nfet_01v8 [expr {$xt + 0.5 + [span MNX]}] $yn
+set xnb [expr {[last MNX] + 1.5}]
+device MNXS nfet_01v8 [expr {$xnb + 0.5 + [span MNXS]}] $yn
+set xenb [expr {[last MNXS] + 1.5}]
+device MNOFFX nfet_01v8 [expr {$xenb + 0.5 + [span MNOFFX]}] $yn
+foreach name {MNX MNXS MNOFFX} {gateend $name -1}
+for {set k 0} {$k <= [d MNX nf]} {incr k} {sd MNX $k [expr {$k % 2 ? $tx : $tgate}]}
+for {set k 0} {$k <= [d MNXS nf]} {incr k} {sd MNXS $k [expr {$k % 2 ? $tx : $tvss}]}
 sd MNOFFX 0 $tx
 sd MNOFFX 1 $tvss
+track [sx MPOFFG 1] [tcl::mathfunc::max [sx MPXD 1] [sx MNX 0] $x] $tgate
 track [sx MNX 1] [sx MNOFFX 0] $tx
-tap -64.5 [expr {$yn - 4}] [expr {$yn + 4}]
-tap -53.8 [expr {$yn - 4}] [expr {$yn + 4}]
-track -64.5 -53.8 $tvss
-foreach x {-64.5 -53.8} {
-    rect m1 [expr {$x - 0.145}] $tvss [expr {$x + 0.145}] [expr {$yn - 4}]
+set ptap1 [expr {$xt - 0.8}]
+set ptap2 [expr {[last MNOFFX] + 0.8}]
+foreach x [list $ptap1 $ptap2] {
+    tap $x [expr {$yn - $hn}] [expr {$yn + $hn}]
+    rect m1 [expr {$x - 0.145}] $tvss [expr {$x + 0.145}] [expr {$yn - $hn}]
     via via1 $x $tvss
 }
+track $ptap1 $ptap2 $tvss
 
-# PD side, upper row in the mirrored places of MPOFFU, MPU and MPUS
-mos MNOFFD nfet_01v8 72.6 $yp 0.42 0.15 1
-mos MND nfet_01v8 61.26 $yp 3.125 0.5 8
-mos MNDS nfet_01v8 52.5 $yp 5 0.15 2
+# PD side in the mirrored places of MPOFFU, MPU and MPUS
+device MNOFFD nfet_01v8 [expr {-[d MPOFFU x]}] $yp
+device MND nfet_01v8 [expr {-[d MPU x]}] $yp
+device MNDS nfet_01v8 [expr {-[d MPUS x]}] $yp
 set xtr [gateend MNDS 1]
 set xnbr [gateend MND 1]
 set xenbr [gateend MNOFFD 1]
 sd MNOFFD 0 $tsrc
 sd MNOFFD 1 $top
-for {set k 0} {$k <= 8} {incr k} {sd MND $k [expr {$k % 2 ? $tsrc : $top}]}
-sd MNDS 0 $tsrc
-sd MNDS 2 $tsrc
-sd MNDS 1 $ypu
-tap 51.2 [expr {$yp - 5}] [expr {$yp + 5.9}]
-tap 76.3 [expr {$yp - 5}] [expr {$yp + 5.9}]
-foreach x {51.2 76.3} {via via1 $x $top}
-track 51.2 76.3 $top
+for {set k 0} {$k <= [d MND nf]} {incr k} {sd MND $k [expr {$k % 2 ? $tsrc : $top}]}
+for {set k 0} {$k <= [d MNDS nf]} {incr k} {sd MNDS $k [expr {$k % 2 ? $ypu : $tsrc}]}
+foreach x [list [expr {-$ntap1}] [expr {-$ntap2}]] {
+    tap $x [expr {$yp - $hp}] $top
+    via via1 $x $top
+}
+track [expr {-$ntap2 - 0.6}] [expr {-$ntap1}] $top
+midtap [expr {-$ntapm}] psc
 track [sx MNDS 0] [sx MNOFFD 0] $tsrc
-hwire m2 [fdx OUT 1] 82 $ypu 0.6
-via via2 82 $ypu
-vwire m3 82 $ypu $slotu 1.0
-via via2 [fdx OUT 1] $ypu
-vwire m3 [fdx OUT 1] $ypu [expr {$ye - 1.05}] 0.5
-foreach y [list [expr {$yc - 4.45}] [expr {$ye - 1.05}]] {via via2 [fdx OUT 1] $y}
+
+# PU and PD to the risers and down to the clamps
+foreach side {-1 1} {
+    set x [fdx OUT $side]
+    hwire m2 [expr {$side * 82}] $x $ypu 0.6
+    via via2 [expr {$side * 82}] $ypu
+    vwire m3 [expr {$side * 82}] $ypu [expr {$side < 0 ? $slotl : $slotu}] 1.0
+    via via2 $x $ypu
+    vwire m3 $x $ypu [expr {$ye - 1.05}] 0.5
+    foreach y [list [expr {$yc - ($side < 0 ? 3.85 : 4.45)}] [expr {$ye - 1.05}]] {via via2 $x $y}
+}
 
 # rest and enable inverters
-mos MNR nfet_01v8_lvt 57.0 $yn 2 0.15 1
-mos MPR pfet_01v8 59.5 $yn 0.42 1.0 1
-mos MPEN pfet_01v8 63.0 $yn 1 0.15 1
-mos MNEN nfet_01v8 65.5 $yn 0.5 0.15 1
-rect nwell 58.0 [expr {$yn - 1.9}] 63.9 [expr {$yn + 1.9}]
-tap 61.4 [expr {$yn - 0.6}] [expr {$yn + 0.6}] nsc
-tap 55.6 [expr {$yn - 1}] [expr {$yn + 1}]
-tap 67.0 [expr {$yn - 1}] [expr {$yn + 1}]
+set xfeed(TR) [expr {$xtr + 1.1}]
+set xfeed(NBR) [expr {$xnbr + 1.1}]
+set xfeed(ENBR) [expr {$xenbr + 1.1}]
+set x [expr {$xfeed(TR) + 1.1}]
+device MNR nfet_01v8_lvt [expr {$x + 0.5 + [span MNR]}] $yn
+set x [expr {[last MNR] + 1.3}]
+device MPR pfet_01v8 [expr {$x + 0.5 + [span MPR]}] $yn
+set ntap3 [expr {[last MPR] + 0.9}]
+device MPEN pfet_01v8 [expr {$ntap3 + 0.9 + [span MPEN]}] $yn
+device MNEN nfet_01v8 [next MPEN 1.7 MNEN] $yn
+rect nwell [expr {$x - 0.2}] [expr {$yn - 1.9}] [expr {[last MPEN] + 0.9}] [expr {$yn + 1.9}]
 set xmnr [gateend MNR -1 -0.5]
 set xmpr [gateend MPR -1 0.4]
 set xmpen [gateend MPEN 1 0.3]
 set xmnen [gateend MNEN 1 -0.4]
+set xfeed(ENR) [expr {$xmnen + 1.1}]
 set trest [expr {$yn + 1.8}]
 set tenb [expr {$yn + 2.4}]
 set tvdd2 [expr {$yn - 1.6}]
@@ -564,15 +605,19 @@ sd MNR 0 $tvss2
 sd MNEN 1 $tvss2
 sd MPR 1 $tvdd2
 sd MPEN 1 $tvdd2
-foreach x {55.6 67.0} {
+tap $ntap3 [expr {$yn - 0.6}] [expr {$yn + 0.6}] nsc
+rect m1 [expr {$ntap3 - 0.145}] $tvdd2 [expr {$ntap3 + 0.145}] [expr {$yn - 0.6}]
+via via1 $ntap3 $tvdd2
+set ptap3 [expr {$xmnr - 0.8}]
+set ptap4 [expr {$xmnen + 0.8}]
+foreach x [list $ptap3 $ptap4] {
+    tap $x [expr {$yn - 1}] [expr {$yn + 1}]
     rect m1 [expr {$x - 0.145}] $tvss2 [expr {$x + 0.145}] [expr {$yn - 1}]
     via via1 $x $tvss2
 }
-rect m1 61.255 $tvdd2 61.545 [expr {$yn - 0.6}]
-via via1 61.4 $tvdd2
 track $restx [sx MPR 0] $trest
-track [sx MPEN 0] 74.5 $tenb
-track 55.6 67.0 $tvss2
+track [sx MPEN 0] $xfeed(ENBR) $tenb
+track $ptap3 $ptap4 $tvss2
 track [sx MPR 1] [sx MPEN 1] $tvdd2
 vwire m3 $restx [gy MNUR 1] $trest 0.5
 via via2 $restx [gy MNUR 1]
@@ -586,39 +631,41 @@ set join {T 3.3 NB 4.1 EN 4.9 ENB 5.7 RS 6.5 RSB 7.3 CLAMP 8.1 CLAMPB 8.9}
 hwire m2 -83 83 $rail(VSS) 1.0
 hwire m2 -83 83 $rail(VDD) 1.0
 
-# feed x, the y it starts at, and whether it stops at the bottom edge as a port
+# net, feed x, gate stubs (x y) and whether the feed ends at the bottom edge as a port
+set xfeed(EN) [expr {$xen - 1.2}]
+set xfeed(PB) [expr {$xpb - 1.0}]
+set xfeed(T) [expr {$xt - 1.1}]
+set xfeed(NB) [expr {$xnb - 1.1}]
+set xfeed(ENB) [expr {$xenb - 1.1}]
 set feeds [list \
-    EN -77.0 $yp 1  PB -70.6 $yp 1  T -63.8 $yn 1  NB -59.9 $yn 1  ENB -56.8 $yn 0 \
-    T 55.0 $yp 0  NB 69.0 $yp 0  ENB 74.5 $yp 0  EN 68.0 [expr {$yn + 0.3}] 0]
-foreach {net x y port} $feeds {
-    set ybot [expr {$port ? 0 : [dict get $join $net]}]
-    if {$net ne "PB"} {
-        set yj [dict get $join $net]
-        via via2 $x $yj
+    EN $xfeed(EN) [list $xen $yp] 1 \
+    PB $xfeed(PB) [list $xpb $yp] 1 \
+    T $xfeed(T) [list $xt $yn] 1 \
+    NB $xfeed(NB) [list $xnb $yn] 1 \
+    ENB $xfeed(ENB) [list $xenb $yn] 0 \
+    T $xfeed(TR) [list $xtr $yp $xmnr [expr {$yn - 0.5}] $xmpr [expr {$yn + 0.4}]] 0 \
+    NB $xfeed(NBR) [list $xnbr $yp] 0 \
+    ENB $xfeed(ENBR) [list $xenbr $yp $xfeed(ENBR) $tenb] 0 \
+    EN $xfeed(ENR) [list $xmpen [expr {$yn + 0.3}] $xmnen [expr {$yn - 0.4}]] 0]
+foreach {net x stubs port} $feeds {
+    set ys {}
+    foreach {xs y} $stubs {
+        hwire m2 $xs $x $y 0.4
+        via via2 $x $y
+        lappend ys $y
     }
-    vwire m3 $x $y $ybot 0.5
-    via via2 $x $y
+    if {$port} {
+        set ybot 0
+    } else {
+        set ybot [dict get $join $net]
+    }
+    if {$net ne "PB"} {via via2 $x [dict get $join $net]}
+    vwire m3 $x [tcl::mathfunc::max {*}$ys] $ybot 0.5
 }
-hwire m2 $xen -77.0 $yp 0.4
-hwire m2 $xpb -70.6 $yp 0.4
-hwire m2 $xt -63.8 $yn 0.4
-hwire m2 $xnb -59.9 $yn 0.4
-hwire m2 $xenb -56.8 $yn 0.4
-hwire m2 $xtr 55.0 $yp 0.4
-hwire m2 $xnbr 69.0 $yp 0.4
-hwire m2 $xenbr 74.5 $yp 0.4
-hwire m2 $xmnr 55.0 [expr {$yn - 0.5}] 0.4
-hwire m2 $xmpr 55.0 [expr {$yn + 0.4}] 0.4
-hwire m2 $xmpen 68.0 [expr {$yn + 0.3}] 0.4
-hwire m2 $xmnen 68.0 [expr {$yn - 0.4}] 0.4
-via via2 74.5 $tenb
-via via2 55.0 [expr {$yn - 0.5}]
-via via2 55.0 [expr {$yn + 0.4}]
-via via2 68.0 [expr {$yn - 0.4}]
-hwire m2 -63.8 55.0 [dict get $join T] 0.4
-hwire m2 -59.9 69.0 [dict get $join NB] 0.4
-hwire m2 -77.0 68.0 [dict get $join EN] 0.4
-hwire m2 -56.8 74.5 [dict get $join ENB] 0.4
+hwire m2 $xfeed(T) $xfeed(TR) [dict get $join T] 0.4
+hwire m2 $xfeed(NB) $xfeed(NBR) [dict get $join NB] 0.4
+hwire m2 $xfeed(EN) $xfeed(ENR) [dict get $join EN] 0.4
+hwire m2 $xfeed(ENB) $xfeed(ENBR) [dict get $join ENB] 0.4
 
 # block gates joined under the well, ports in the middle
 set portx {RS -1.35 RSB -0.45 CLAMP 0.45 CLAMPB 1.35}
@@ -650,12 +697,11 @@ proc drop {x y1 net} {
     via via2 $x $y1
     via via2 $x $::rail($net)
 }
-track -51.2 -50.6 $top
-drop -50.6 $top VDD
-drop 61.4 $tvdd2 VDD
-drop -53.8 $tvss VSS
-drop 76.3 $top VSS
-drop 67.0 $tvss2 VSS
+drop [expr {$ntap2 + 0.6}] $top VDD
+drop $ntap3 $tvdd2 VDD
+drop $ptap2 $tvss VSS
+drop [expr {-$ntap1}] $top VSS
+drop [expr {$ntap3 + 1.5}] $tvss2 VSS
 foreach side {-1 1} {
     set x [expr {$side * 78.3}]
     vwire m3 $x $yvss $rail(VSS) 1.0
@@ -681,8 +727,8 @@ proc pin {name layer x y index} {
     if {$index > 0} {port make $index}
 }
 set ports [list \
-    T m3 -63.8 0.2  CLAMP m3 0.45 0.2  CLAMPB m3 1.35 0.2  RS m3 -1.35 0.2  RSB m3 -0.45 0.2 \
-    EN m3 -77.0 0.2  NB m3 -59.9 0.2  PB m3 -70.6 0.2  VCM m3 -16.8 0.2 \
+    T m3 $xfeed(T) 0.2  CLAMP m3 0.45 0.2  CLAMPB m3 1.35 0.2  RS m3 -1.35 0.2  RSB m3 -0.45 0.2 \
+    EN m3 $xfeed(EN) 0.2  NB m3 $xfeed(NB) 0.2  PB m3 $xfeed(PB) 0.2  VCM m3 [fdx VCM -1] 0.2 \
     OUTP m4 -82.8 $yout  OUTN m4 82.8 $yout  VDD m2 -82.8 $rail(VDD)  VSS m2 -82.8 $rail(VSS)]
 set index 0
 foreach {name layer x y} $ports {pin $name $layer $x $y [incr index]}
