@@ -200,19 +200,19 @@ proc tap {x y1 y2 {kind psc}} {
 
 # ---------------------------------------------------------------------------
 # filter and decoupling capacitors
-set pitch 30.0
-set unit 27.0
+set unit [expr {double([lindex $size(CP0) 0])}]
+set pitch [expr {$unit + 3.0}]
 set ych 92.5
 set half 4.6
 set row(0) [expr {$ych - $half - $unit / 2}]
 set row(1) [expr {$ych + $half + $unit / 2}]
 
-proc capx {column} {expr {($column - 2) * $::pitch}}
+proc capx {column} {expr {($column - 1.5) * $::pitch}}
 
-# rows AAVBB over BBVAA: common centroid, and each row holds one unit of every kind per side
+# rows AABB over BBAA: common centroid, each unit between two others at equal spacing
 set units {
-    CP0 0 0 A  CP1 0 1 A  CV0 0 2 V  CN0 0 3 B  CN1 0 4 B
-    CN2 1 0 B  CN3 1 1 B  CV1 1 2 V  CP2 1 3 A  CP3 1 4 A
+    CP0 0 0 A  CP1 0 1 A  CN0 0 2 B  CN1 0 3 B
+    CN2 1 0 B  CN3 1 1 B  CP2 1 2 A  CP3 1 3 A
 }
 foreach {name r c kind} $units {
     place $name sky130_fd_pr__cap_mim_m3_1 [expr {[capx $c] + 0.73}] $row($r) w $unit l $unit
@@ -224,8 +224,8 @@ set slotl [expr {$ych - 1.4}]
 set slotu [expr {$ych + 1.4}]
 set ctop0 [expr {$ych - $half}]
 set cbot1 [expr {$ych + $half}]
-set arrayx [expr {[capx 4] + 9.5}]
-set edgex 83.0
+set arrayx [expr {[capx 3] + 9.5}]
+set edgex 68.0
 
 proc bottomtab {x from slot} {
     vwire m3 $x $from $slot 1.0
@@ -249,7 +249,6 @@ proc hoptab {x from dir to} {
 
 foreach {name r c kind} $units {
     set x [capx $c]
-    if {$kind eq "V"} continue
     if {$r == 0} {
         set from [expr {$ctop0 - 0.5}]
         if {$kind eq "A"} {
@@ -274,14 +273,6 @@ foreach layer {m2 m4} {
     hwire $layer [expr {0.5 - $edgex}] $arrayx $slotl 2.0
     hwire $layer [expr {-$arrayx}] [expr {$edgex - 0.5}] $slotu 2.0
 }
-
-# decoupling column: VSS plates joined on m3, VCM plates across the slots on m3
-vwire m3 -9 [expr {$ctop0 - 0.5}] [expr {$cbot1 + 0.5}] 1.0
-vwire m4 3 [expr {$ctop0 - 0.5}] [expr {$ych - 2.78}] 1.0
-via via3 3 [expr {$ych - 2.94}]
-vwire m3 3 [expr {$ych - 3.04}] [expr {$ych + 3.04}] 0.5
-via via3 3 [expr {$ych + 2.94}]
-vwire m4 3 [expr {$ych + 2.78}] [expr {$cbot1 + 0.5}] 1.0
 
 # ---------------------------------------------------------------------------
 # reset pair, its RSB copies and the clamps in one p-well on VCM inside deep n-well
@@ -408,7 +399,7 @@ foreach side {-1 1} {
 foreach side {-1 1} {
     set x [expr {$side * 0.945}]
     stack $x $yout 1 4
-    hwire m4 $x [expr {$side * 83}] $yout 1.0
+    hwire m4 $x [expr {$side * $edgex}] $yout 1.0
 }
 hwire m2 [fdx VCM -1] [fdx VCM 1] $yvcm 0.6
 foreach x {-0.945 0 0.945} {via via1 $x $yvcm}
@@ -422,27 +413,23 @@ foreach side {-1 1} {
     via via3 $x $yout
 }
 
-# VCM from the decoupling column
-set yvss [expr {$ych - 33.6}]
-vwire m4 0 [expr {$row(0) - 13.0}] $yvcm 1.0
-stack 0 $yvcm 2 4
-
 # VSS strap under the array, shorted dummy strips at both ends
-hwire m3 -78.8 78.8 $yvss 1.0
-vwire m3 -9 $yvss [expr {$row(0) - 13.2}] 1.0
+set yvss [expr {$ych - 33.6}]
+set dummyx [expr {[capx 3] + $unit / 2 + 4.1}]
+hwire m3 [expr {-$dummyx - 1.2}] [expr {$dummyx + 1.2}] $yvss 1.0
 foreach side {-1 1} {
-    set capm [expr {$side * 77.6}]
+    set capm [expr {$side * $dummyx}]
     foreach r {0 1} {
         place CD$r[expr {$side > 0 ? "R" : "L"}] sky130_fd_pr__cap_mim_m3_1 [expr {$capm + 0.73}] $row($r) w 2 l $unit
         rect m4 $capm [expr {$row($r) - 1}] [expr {$capm + 2.6}] [expr {$row($r) + 1}]
     }
-    set x [expr {$side * 78.3}]
-    vwire m3 $x [expr {$yvss - 0.5}] [expr {$row(1) - 13}] 1.0
+    vwire m3 [expr {$side * ($dummyx + 0.7)}] [expr {$yvss - 0.5}] [expr {$row(1) - 13}] 1.0
 }
 
 # risers: PU and OUTP on the left, PD and OUTN on the right
+set riserx [expr {$edgex - 1}]
 foreach side {-1 1} {
-    set x [expr {$side * 82}]
+    set x [expr {$side * $riserx}]
     set slot [expr {$side < 0 ? $slotl : $slotu}]
     via via2 $x $slot 0.8 0.8
     vwire m4 $x $yout [expr {$slot + 1}] 2.0
@@ -472,8 +459,8 @@ set yn [expr {$tx - 0.6 - $hn}]
 set tvss [expr {$yn - $hn - 0.6}]
 
 # PU side pfets in one n-well: power-down switches, mirror pair, output pair
-set ntap1 -76.8
-device MPOFFG pfet_01v8 [expr {-76.0 + 0.5 + [span MPOFFG]}] $yp
+set ntap1 [expr {1.8 - $edgex}]
+device MPOFFG pfet_01v8 [expr {$ntap1 + 0.8 + 0.5 + [span MPOFFG]}] $yp
 device MPOFFT pfet_01v8 [next MPOFFG 0.8 MPOFFT] $yp
 device MPOFFU pfet_01v8 [next MPOFFT 0.8 MPOFFU] $yp
 device MPXL pfet_01v8 [next MPOFFU 2.3 MPXL] $yp
@@ -552,7 +539,7 @@ device MND nfet_01v8 [expr {-[d MPU x]}] $yp
 device MNDS nfet_01v8 [expr {-[d MPUS x]}] $yp
 set xtr [gateend MNDS 1]
 set xnbr [gateend MND 1]
-set xenbr [gateend MNOFFD 1]
+set xenbr [gateend MNOFFD -1]
 sd MNOFFD 0 $tsrc
 sd MNOFFD 1 $top
 for {set k 0} {$k <= [d MND nf]} {incr k} {sd MND $k [expr {$k % 2 ? $tsrc : $top}]}
@@ -568,9 +555,9 @@ track [sx MNDS 0] [sx MNOFFD 0] $tsrc
 # PU and PD to the risers and down to the clamps
 foreach side {-1 1} {
     set x [fdx OUT $side]
-    hwire m2 [expr {$side * 82}] $x $ypu 0.6
-    via via2 [expr {$side * 82}] $ypu
-    vwire m3 [expr {$side * 82}] $ypu [expr {$side < 0 ? $slotl : $slotu}] 1.0
+    hwire m2 [expr {$side * $riserx}] $x $ypu 0.6
+    via via2 [expr {$side * $riserx}] $ypu
+    vwire m3 [expr {$side * $riserx}] $ypu [expr {$side < 0 ? $slotl : $slotu}] 1.0
     via via2 $x $ypu
     vwire m3 $x $ypu [expr {$ye - 1.05}] 0.5
     foreach y [list [expr {$yc - ($side < 0 ? 3.85 : 4.45)}] [expr {$ye - 1.05}]] {via via2 $x $y}
@@ -579,7 +566,7 @@ foreach side {-1 1} {
 # rest and enable inverters
 set xfeed(TR) [expr {$xtr + 1.1}]
 set xfeed(NBR) [expr {$xnbr + 1.1}]
-set xfeed(ENBR) [expr {$xenbr + 1.1}]
+set xfeed(ENBR) [expr {$xenbr - 1.1}]
 set x [expr {$xfeed(TR) + 1.1}]
 device MNR nfet_01v8_lvt [expr {$x + 0.5 + [span MNR]}] $yn
 set x [expr {[last MNR] + 1.3}]
@@ -628,44 +615,56 @@ via via2 $restx $trest
 set rail(VSS) 1.0
 set rail(VDD) 2.2
 set join {T 3.3 NB 4.1 EN 4.9 ENB 5.7 RS 6.5 RSB 7.3 CLAMP 8.1 CLAMPB 8.9}
-hwire m2 -83 83 $rail(VSS) 1.0
-hwire m2 -83 83 $rail(VDD) 1.0
+hwire m2 -$edgex $edgex $rail(VSS) 1.0
+hwire m2 -$edgex $edgex $rail(VDD) 1.0
 
-# net, feed x, gate stubs (x y) and whether the feed ends at the bottom edge as a port
+# every feed drops from its gate stubs (x y) to a jog above the decoupling unit, runs
+# inward on m2 and goes down beside the well to its join or, as a port, to the edge
 set xfeed(EN) [expr {$xen - 1.2}]
 set xfeed(PB) [expr {$xpb - 1.0}]
 set xfeed(T) [expr {$xt - 1.1}]
 set xfeed(NB) [expr {$xnb - 1.1}]
 set xfeed(ENB) [expr {$xenb - 1.1}]
 set feeds [list \
-    EN $xfeed(EN) [list $xen $yp] 1 \
-    PB $xfeed(PB) [list $xpb $yp] 1 \
-    T $xfeed(T) [list $xt $yn] 1 \
-    NB $xfeed(NB) [list $xnb $yn] 1 \
-    ENB $xfeed(ENB) [list $xenb $yn] 0 \
-    T $xfeed(TR) [list $xtr $yp $xmnr [expr {$yn - 0.5}] $xmpr [expr {$yn + 0.4}]] 0 \
-    NB $xfeed(NBR) [list $xnbr $yp] 0 \
-    ENB $xfeed(ENBR) [list $xenbr $yp $xfeed(ENBR) $tenb] 0 \
-    EN $xfeed(ENR) [list $xmpen [expr {$yn + 0.3}] $xmnen [expr {$yn - 0.4}]] 0]
-foreach {net x stubs port} $feeds {
+    EN $xfeed(EN) -31.0 [list $xen $yp] 1 \
+    PB $xfeed(PB) -30.1 [list $xpb $yp] 1 \
+    T $xfeed(T) -29.2 [list $xt $yn] 1 \
+    NB $xfeed(NB) -28.3 [list $xnb $yn] 1 \
+    ENB $xfeed(ENB) -27.4 [list $xenb $yn] 0 \
+    T $xfeed(TR) 29.2 [list $xtr $yp $xmnr [expr {$yn - 0.5}] $xmpr [expr {$yn + 0.4}]] 0 \
+    NB $xfeed(NBR) 28.3 [list $xnbr $yp] 0 \
+    ENB $xfeed(ENBR) 27.4 [list $xenbr $yp $xfeed(ENBR) $tenb] 0 \
+    EN $xfeed(ENR) 31.0 [list $xmpen [expr {$yn + 0.3}] $xmnen [expr {$yn - 0.4}]] 0 \
+    VDD $ntap3 30.1 [list $ntap3 $tvdd2] 0]
+set jog {-31.0 32.0 -30.1 32.6 -29.2 33.2 -28.3 33.8 -27.4 34.4 29.2 32.0 28.3 32.6 27.4 33.2 31.0 33.8 30.1 34.4}
+foreach {net x inner stubs port} $feeds {
     set ys {}
     foreach {xs y} $stubs {
         hwire m2 $xs $x $y 0.4
         via via2 $x $y
         lappend ys $y
     }
+    set yj [dict get $jog $inner]
+    vwire m3 $x [tcl::mathfunc::max {*}$ys] $yj 0.5
+    hwire m2 $x $inner $yj 0.4
+    via via2 $x $yj
+    via via2 $inner $yj
     if {$port} {
         set ybot 0
+    } elseif {$net eq "VDD"} {
+        set ybot $rail(VDD)
     } else {
         set ybot [dict get $join $net]
     }
-    if {$net ne "PB"} {via via2 $x [dict get $join $net]}
-    vwire m3 $x [tcl::mathfunc::max {*}$ys] $ybot 0.5
+    if {$net eq "VDD"} {
+        via via2 $inner $ybot
+    } elseif {$net ne "PB"} {
+        via via2 $inner [dict get $join $net]
+    }
+    vwire m3 $inner $yj $ybot 0.5
+    set xin($net,[expr {$inner < 0}]) $inner
 }
-hwire m2 $xfeed(T) $xfeed(TR) [dict get $join T] 0.4
-hwire m2 $xfeed(NB) $xfeed(NBR) [dict get $join NB] 0.4
-hwire m2 $xfeed(EN) $xfeed(ENR) [dict get $join EN] 0.4
-hwire m2 $xfeed(ENB) $xfeed(ENBR) [dict get $join ENB] 0.4
+foreach net {T NB EN ENB} {hwire m2 $xin($net,1) $xin($net,0) [dict get $join $net] 0.4}
 
 # block gates joined under the well, ports in the middle
 set portx {RS -1.35 RSB -0.45 CLAMP 0.45 CLAMPB 1.35}
@@ -698,15 +697,27 @@ proc drop {x y1 net} {
     via via2 $x $::rail($net)
 }
 drop [expr {$ntap2 + 0.6}] $top VDD
-drop $ntap3 $tvdd2 VDD
-drop $ptap2 $tvss VSS
-drop [expr {-$ntap1}] $top VSS
-drop [expr {$ntap3 + 1.5}] $tvss2 VSS
-foreach side {-1 1} {
-    set x [expr {$side * 78.3}]
-    vwire m3 $x $yvss $rail(VSS) 1.0
+
+# decoupling units below the shaper, bottom plate contacts outward: VSS plates on the rail,
+# VCM plates on m4 to the VCM feeds
+set ycv [expr {3.4 + $unit / 2}]
+foreach {name side} {CV0 -1 CV1 1} {
+    set x [expr {$side * ($edgex - 1.8 - $unit / 2)}]
+    place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x + $side * 0.73}] $ycv w $unit l $unit
+    if {$side < 0} {select cell $name; sideways; select clear}
+    vwire m3 $x [expr {$ycv - 13.5}] $rail(VSS) 1.0
     via via2 $x $rail(VSS) 0.8 0.8
+    hwire m4 $x [fdx VCM $side] $ycv 1.0
+    via via3 [fdx VCM $side] $ycv
 }
+
+# VSS of the shaper and of the dummy strips onto the decoupling plates
+set cvtop [expr {$ycv + $unit / 2 + 0.2}]
+foreach {x y} [list $ptap2 $tvss [expr {-$ntap1}] $top [expr {$ntap3 + 1.5}] $tvss2] {
+    vwire m3 $x $y $cvtop 0.5
+    via via2 $x $y
+}
+foreach side {-1 1} {vwire m3 [expr {$side * ($dummyx + 0.7)}] $yvss $cvtop 1.0}
 
 # deep n-well ring to VDD
 set ybot [expr {[lindex $dnw 1] - 0.03}]
@@ -727,9 +738,10 @@ proc pin {name layer x y index} {
     if {$index > 0} {port make $index}
 }
 set ports [list \
-    T m3 $xfeed(T) 0.2  CLAMP m3 0.45 0.2  CLAMPB m3 1.35 0.2  RS m3 -1.35 0.2  RSB m3 -0.45 0.2 \
-    EN m3 $xfeed(EN) 0.2  NB m3 $xfeed(NB) 0.2  PB m3 $xfeed(PB) 0.2  VCM m3 [fdx VCM -1] 0.2 \
-    OUTP m4 -82.8 $yout  OUTN m4 82.8 $yout  VDD m2 -82.8 $rail(VDD)  VSS m2 -82.8 $rail(VSS)]
+    T m3 $xin(T,1) 0.2  CLAMP m3 0.45 0.2  CLAMPB m3 1.35 0.2  RS m3 -1.35 0.2  RSB m3 -0.45 0.2 \
+    EN m3 $xin(EN,1) 0.2  NB m3 $xin(NB,1) 0.2  PB m3 $xin(PB,1) 0.2  VCM m3 [fdx VCM -1] 0.2 \
+    OUTP m4 [expr {0.2 - $edgex}] $yout  OUTN m4 [expr {$edgex - 0.2}] $yout \
+    VDD m2 [expr {0.2 - $edgex}] $rail(VDD)  VSS m2 [expr {0.2 - $edgex}] $rail(VSS)]
 set index 0
 foreach {name layer x y} $ports {pin $name $layer $x $y [incr index]}
 pin PU m2 -40.0 $ypu 0
