@@ -279,12 +279,13 @@ foreach layer {m2 m4} {
 set ya 39.6
 set yb [expr {$ya - 7.7}]
 set yc [expr {$yb - 8.3}]
-set yd [expr {$yc - 7.7}]
+set yd [expr {$yc - 8.3}]
 set ye [expr {$yd - 4.5}]
 set feedx {RS 13.2 RSB 14.1 CLAMP 15.0 CLAMPB 15.9 VCM 16.8 OUT 17.7}
 proc fdx {net side} {expr {$side * [dict get $::feedx $net]}}
 
-# two dummy fingers at each end share the diffusion; drains in P N N P order
+# two dummy fingers at each end share the diffusion; drains in P N N P order, and every
+# gate stub sits between a P and an N drain
 proc pairrow {name y gate} {
     mos $name nfet_01v8 0 $y 5 0.15 28
     gatebar $name 1 3 25
@@ -297,10 +298,10 @@ proc pairrow {name y gate} {
 set order {P N N P P N N P P N N P}
 
 pairrow MR $ya RS
-foreach k {6 14 22} {gatestub MR 1 $k [expr {$ya + 3.25}]}
+foreach k {4 8 12 16 20 24} {gatestub MR 1 $k [expr {$ya + 3.25}]}
 foreach k {5 11 17 23} {gatestub MR -1 $k [expr {$ya - 3.25}]}
 for {set i 0} {$i < 12} {incr i} {
-    sd MR [expr {2 * $i + 3}] [expr {$ya + ([lindex $order $i] eq "P" ? 3.85 : 4.45)}]
+    sd MR [expr {2 * $i + 3}] [expr {$ya + ([lindex $order $i] eq "P" ? 4.45 : 5.05)}]
 }
 for {set k 4} {$k <= 24} {incr k 2} {sd MR $k [expr {$ya - 3.85}]}
 comb MR 0 2 [expr {$ya - 3.85}]
@@ -315,9 +316,9 @@ for {set k 0} {$k <= 28} {incr k} {
 
 pairrow MC $yc CLAMP
 foreach k {7 13 15 21} {gatestub MC 1 $k [expr {$yc + 3.25}]}
-foreach k {6 14 22} {gatestub MC -1 $k [expr {$yc - 3.25}]}
+foreach k {4 8 12 16 20 24} {gatestub MC -1 $k [expr {$yc - 3.25}]}
 for {set i 0} {$i < 12} {incr i} {
-    sd MC [expr {2 * $i + 3}] [expr {$yc - ([lindex $order $i] eq "P" ? 3.85 : 4.45)}]
+    sd MC [expr {2 * $i + 3}] [expr {$yc - ([lindex $order $i] eq "P" ? 4.45 : 5.05)}]
 }
 for {set k 4} {$k <= 24} {incr k 2} {sd MC $k [expr {$yc + 3.85}]}
 comb MC 0 2 [expr {$yc + 3.85}]
@@ -333,8 +334,8 @@ set right [gateend MNDD 1]
 foreach side {1 -1} {
     rect li $left [expr {[gy MNUD $side] - 0.085}] $right [expr {[gy MNUD $side] + 0.085}]
 }
-comb MNUD 0 6 [expr {$yc - 3.85}]
-comb MNDD 0 6 [expr {$yc - 4.45}]
+comb MNUD 0 6 [expr {$yc - 4.45}]
+comb MNDD 0 6 [expr {$yc - 5.05}]
 comb MNUV 0 6 [expr {$yd - 3.25}]
 comb MNDV 0 6 [expr {$yd - 3.25}]
 
@@ -360,11 +361,15 @@ set x [fdx CLAMP 1]
 foreach y [list [expr {$yc + 3.25}] [expr {$yc - 3.25}]] {track -$x $x $y}
 set x [fdx VCM 1]
 set vcmtracks [list [expr {$ya - 3.85}] [expr {$yb - 3.85}] [expr {$yc + 3.85}] [expr {$yd - 3.25}]]
-foreach y $vcmtracks {track -$x $x $y}
-track -8 [expr {[sx MR 25] + 0.2}] [expr {$ya + 3.85}]
-track [expr {[sx MR 5] - 0.2}] 8 [expr {$ya + 4.45}]
-track [fdx OUT -1] [expr {[sx MC 25] + 0.2}] [expr {$yc - 3.85}]
-track [expr {[sx MC 5] - 0.2}] [fdx OUT 1] [expr {$yc - 4.45}]
+
+# VCM shields keep the RS and CLAMP tracks off the output and shaper tracks, so both sides
+# see the same gate coupling
+set shields [list [expr {$ya + 3.85}] [expr {$yc - 3.85}]]
+foreach y [concat $vcmtracks $shields] {track -$x $x $y}
+track -8 [expr {[sx MR 25] + 0.2}] [expr {$ya + 4.45}]
+track [expr {[sx MR 5] - 0.2}] 8 [expr {$ya + 5.05}]
+track [fdx OUT -1] [expr {[sx MC 25] + 0.2}] [expr {$yc - 4.45}]
+track [expr {[sx MC 5] - 0.2}] [fdx OUT 1] [expr {$yc - 5.05}]
 track [fdx OUT -1] [expr {[sx MNUR 0] + 0.2}] [expr {$ye - 1.05}]
 track [expr {[sx MNDR 1] - 0.2}] [fdx OUT 1] [expr {$ye - 1.05}]
 track $left [fdx CLAMPB -1] $yd
@@ -407,7 +412,7 @@ foreach x {-0.945 0 0.945} {via via1 $x $yvcm}
 # row A drains up to the output lines
 foreach side {-1 1} {
     set x [expr {$side * 8}]
-    set y [expr {$ya + ($side < 0 ? 3.85 : 4.45)}]
+    set y [expr {$ya + ($side < 0 ? 4.45 : 5.05)}]
     vwire m3 $x $y $yout 0.5
     via via2 $x $y
     via via3 $x $yout
@@ -560,7 +565,7 @@ foreach side {-1 1} {
     vwire m3 [expr {$side * $riserx}] $ypu [expr {$side < 0 ? $slotl : $slotu}] 1.0
     via via2 $x $ypu
     vwire m3 $x $ypu [expr {$ye - 1.05}] 0.5
-    foreach y [list [expr {$yc - ($side < 0 ? 3.85 : 4.45)}] [expr {$ye - 1.05}]] {via via2 $x $y}
+    foreach y [list [expr {$yc - ($side < 0 ? 4.45 : 5.05)}] [expr {$ye - 1.05}]] {via via2 $x $y}
 }
 
 # rest and enable inverters
@@ -687,7 +692,7 @@ foreach side {-1 1} {
     vwire m3 [fdx CLAMPB $side] $yd [dict get $join CLAMPB] 0.5
     via via2 [fdx CLAMPB $side] $yd
     vwire m3 [fdx VCM $side] $yvcm [expr {$side < 0 ? 0 : [lindex $vcmtracks end]}] 0.5
-    foreach y [concat $yvcm $vcmtracks] {via via2 [fdx VCM $side] $y}
+    foreach y [concat $yvcm $vcmtracks $shields] {via via2 [fdx VCM $side] $y}
 }
 
 # supplies down to the rails
