@@ -91,6 +91,17 @@ proc mos {name model x y w l nf} {
 
 proc d {name key} {dict get $::dev($name) $key}
 
+# placement from the sizes alone: half the strip span, half the finger width, and the
+# centre of a device placed gap um past the last strip of another
+proc span {name} {
+    lassign [fingers $name] w l nf
+    expr {$nf * [pitchof $l $nf] / 2.0}
+}
+proc half {name} {expr {round([lindex [fingers $name] 0] * 100) / 200.0}}
+proc device {name model x y} {mos $name $model $x $y {*}[fingers $name]}
+proc next {prev gap name} {expr {[d $prev x] + [span $prev] + $gap + [span $name]}}
+proc last {name} {sx $name [d $name nf]}
+
 proc sx {name k} {expr {[d $name x] + ($k - [d $name nf] / 2.0) * [d $name pitch]}}
 
 proc fx {name f} {expr {[d $name x] + ($f - ([d $name nf] - 1) / 2.0) * [d $name pitch]}}
@@ -178,12 +189,6 @@ proc comb {name first last ytrack} {
 }
 
 proc track {x1 x2 y} {hwire m2 $x1 $x2 $y 0.4}
-
-proc feed {x y1 y2} {
-    vwire m3 $x $y1 $y2 0.5
-    via via2 $x $y1
-    via via2 $x $y2
-}
 
 # vertical tap column with its m1, psc in p-substrate or p-well, nsc in n-well
 proc tap {x y1 y2 {kind psc}} {
@@ -281,67 +286,79 @@ set yb [expr {$ya - 7.7}]
 set yc [expr {$yb - 8.3}]
 set yd [expr {$yc - 8.3}]
 set ye [expr {$yd - 4.5}]
-set feedx {RS 13.2 RSB 14.1 CLAMP 15.0 CLAMPB 15.9 VCM 16.8 OUT 17.7}
-proc fdx {net side} {expr {$side * [dict get $::feedx $net]}}
 
-# two dummy fingers at each end share the diffusion; drains in P N N P order, and every
-# gate stub sits between a P and an N drain
-proc pairrow {name y gate} {
-    mos $name nfet_01v8 0 $y 5 0.15 28
-    gatebar $name 1 3 25
-    gatebar $name -1 2 24
+# each row: two dummy fingers at each end sharing the diffusion, then the two devices'
+# fingers with drains in P N N P order; every gate stub sits between a P and an N drain
+lassign [fingers MRP] pairw pairl pairnf
+set rownf [expr {2 * $pairnf + 4}]
+set lastsrc [expr {2 * $pairnf + 2}]
+set order {}
+set evens {}
+set odds {}
+for {set i 0} {$i < $pairnf} {incr i} {lappend order [expr {$i % 4 == 0 || $i % 4 == 3 ? "P" : "N"}]}
+for {set k 4} {$k <= 2 * $pairnf} {incr k 4} {lappend evens $k}
+for {set k 5} {$k < $lastsrc} {incr k 6} {lappend odds $k}
+
+proc pairrow {name y} {
+    global pairw pairl rownf
+    mos $name nfet_01v8 0 $y $pairw $pairl $rownf
+    gatebar $name 1 3 [expr {$rownf - 3}]
+    gatebar $name -1 2 [expr {$rownf - 4}]
     tiegate $name 0 0 -1
     tiegate $name 1 1 1
-    tiegate $name 26 27 -1
-    tiegate $name 27 28 1
+    tiegate $name [expr {$rownf - 2}] [expr {$rownf - 1}] -1
+    tiegate $name [expr {$rownf - 1}] $rownf 1
 }
-set order {P N N P P N N P P N N P}
 
-pairrow MR $ya RS
-foreach k {4 8 12 16 20 24} {gatestub MR 1 $k [expr {$ya + 3.25}]}
-foreach k {5 11 17 23} {gatestub MR -1 $k [expr {$ya - 3.25}]}
-for {set i 0} {$i < 12} {incr i} {
+pairrow MR $ya
+foreach k $evens {gatestub MR 1 $k [expr {$ya + 3.25}]}
+foreach k $odds {gatestub MR -1 $k [expr {$ya - 3.25}]}
+for {set i 0} {$i < $pairnf} {incr i} {
     sd MR [expr {2 * $i + 3}] [expr {$ya + ([lindex $order $i] eq "P" ? 4.45 : 5.05)}]
 }
-for {set k 4} {$k <= 24} {incr k 2} {sd MR $k [expr {$ya - 3.85}]}
+for {set k 4} {$k < $lastsrc} {incr k 2} {sd MR $k [expr {$ya - 3.85}]}
 comb MR 0 2 [expr {$ya - 3.85}]
-comb MR 26 28 [expr {$ya - 3.85}]
+comb MR $lastsrc $rownf [expr {$ya - 3.85}]
 
-pairrow MD $yb RSB
-foreach k {7 13 15 21} {gatestub MD 1 $k [expr {$yb + 3.25}]}
-foreach k {6 14 22} {gatestub MD -1 $k [expr {$yb - 3.25}]}
-for {set k 0} {$k <= 28} {incr k} {
+pairrow MD $yb
+foreach k $odds {gatestub MD 1 $k [expr {$yb + 3.25}]}
+foreach k $evens {gatestub MD -1 $k [expr {$yb - 3.25}]}
+for {set k 0} {$k <= $rownf} {incr k} {
     sd MD $k [expr {$yb + ($k % 2 == 0 ? 3.85 : -3.85)}]
 }
 
-pairrow MC $yc CLAMP
-foreach k {7 13 15 21} {gatestub MC 1 $k [expr {$yc + 3.25}]}
-foreach k {4 8 12 16 20 24} {gatestub MC -1 $k [expr {$yc - 3.25}]}
-for {set i 0} {$i < 12} {incr i} {
+pairrow MC $yc
+foreach k $odds {gatestub MC 1 $k [expr {$yc + 3.25}]}
+foreach k $evens {gatestub MC -1 $k [expr {$yc - 3.25}]}
+for {set i 0} {$i < $pairnf} {incr i} {
     sd MC [expr {2 * $i + 3}] [expr {$yc - ([lindex $order $i] eq "P" ? 4.45 : 5.05)}]
 }
-for {set k 4} {$k <= 24} {incr k 2} {sd MC $k [expr {$yc + 3.85}]}
+for {set k 4} {$k < $lastsrc} {incr k 2} {sd MC $k [expr {$yc + 3.85}]}
 comb MC 0 2 [expr {$yc + 3.85}]
-comb MC 26 28 [expr {$yc + 3.85}]
+comb MC $lastsrc $rownf [expr {$yc + 3.85}]
 
-# clamp charge dummies: PU and PD copies outside, VCM copies inside, one gate bar
-mos MNUD nfet_01v8 -7.6 $yd 5 0.15 6
-mos MNUV nfet_01v8 -3.8 $yd 5 0.15 6
-mos MNDV nfet_01v8 3.8 $yd 5 0.15 6
-mos MNDD nfet_01v8 7.6 $yd 5 0.15 6
+# clamp charge dummies: VCM copies inside, PU and PD copies outside past the clamp drains,
+# one gate bar
+set x [expr {[span MNUV] + 0.7}]
+device MNUV nfet_01v8 -$x $yd
+device MNDV nfet_01v8 $x $yd
+set x [expr {[sx MC 3] - 0.6 - [span MNUD]}]
+device MNUD nfet_01v8 $x $yd
+device MNDD nfet_01v8 [expr {-$x}] $yd
 set left [gateend MNUD -1]
 set right [gateend MNDD 1]
 foreach side {1 -1} {
     rect li $left [expr {[gy MNUD $side] - 0.085}] $right [expr {[gy MNUD $side] + 0.085}]
 }
-comb MNUD 0 6 [expr {$yc - 4.45}]
-comb MNDD 0 6 [expr {$yc - 5.05}]
-comb MNUV 0 6 [expr {$yd - 3.25}]
-comb MNDV 0 6 [expr {$yd - 3.25}]
+set nd [d MNUD nf]
+comb MNUD 0 $nd [expr {$yc - 4.45}]
+comb MNDD 0 $nd [expr {$yc - 5.05}]
+comb MNUV 0 $nd [expr {$yd - 3.25}]
+comb MNDV 0 $nd [expr {$yd - 3.25}]
 
 # weak rest switches, gates joined across the axis
-mos MNUR nfet_01v8 -1.5 $ye 0.42 1.0 1
-mos MNDR nfet_01v8 1.5 $ye 0.42 1.0 1
+device MNUR nfet_01v8 -1.5 $ye
+device MNDR nfet_01v8 1.5 $ye
 gatebar MNUR 1 0 0 {} [fx MNDR 0]
 gatebar MNUR -1 0 0
 gatebar MNDR -1 0 0
@@ -351,6 +368,16 @@ sd MNUR 0 [expr {$ye - 1.05}]
 sd MNDR 1 [expr {$ye - 1.05}]
 via mcon 0 [gy MNUR 1]
 via via1 0 [gy MNUR 1]
+
+# taps, deep n-well edge and the gate and supply feeds beside the block
+set tapx [expr {$right + 0.96}]
+set dnwx [expr {$tapx + 1.83}]
+set feedx {}
+foreach net {RS RSB CLAMP CLAMPB VCM OUT} step {0.87 0.9 0.9 0.9 0.9 0.9} {
+    dict set feedx $net [set dnwx [expr {$dnwx + $step}]]
+}
+set dnwx [expr {$tapx + 1.83}]
+proc fdx {net side} {expr {$side * [dict get $::feedx $net]}}
 
 # block tracks
 set x [fdx RS 1]
@@ -374,27 +401,28 @@ track [fdx OUT -1] [expr {[sx MNUR 0] + 0.2}] [expr {$ye - 1.05}]
 track [expr {[sx MNDR 1] - 0.2}] [fdx OUT 1] [expr {$ye - 1.05}]
 track $left [fdx CLAMPB -1] $yd
 track $right [fdx CLAMPB 1] $yd
-set restx 18.6
+set restx [expr {[fdx OUT 1] + 0.9}]
 track 0 $restx [gy MNUR 1]
 
 # p-well taps on VCM, both sides
 set tapy1 [expr {$ye - 1.0}]
 set tapy2 [expr {$ya + 3.0}]
 foreach side {-1 1} {
-    set x [expr {$side * 10.5}]
+    set x [expr {$side * $tapx}]
     tap $x $tapy1 $tapy2
     foreach y $vcmtracks {via via1 $x $y}
 }
 
 # deep n-well with its n-well ring on VDD
-set dnw [list -12.33 [expr {$ye - 2.53}] 12.33 [expr {$ya + 4.63}]]
+set dnw [list -$dnwx [expr {$ye - 2.53}] $dnwx [expr {$ya + 4.63}]]
 box [lindex $dnw 0]um [lindex $dnw 1]um [lindex $dnw 2]um [lindex $dnw 3]um
 sky130::deep_nwell_draw
 
 # ---------------------------------------------------------------------------
 # filter resistors: RP and RN between dummy strips, dummies shorted onto VCM
 set yr 51.0
-place RR sky130_fd_pr__res_high_po_1p41 0 $yr l 4.74 nx 4 guard 0
+lassign $size(RP) w l
+place RR sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] 0 $yr l $l nx 4 guard 0
 set yout [expr {$yr - 3.37}]
 set yvcm [expr {$yr + 3.37}]
 rect m1 -3.49 [expr {$yvcm - 0.2}] 3.49 [expr {$yvcm + 0.2}]
@@ -442,14 +470,6 @@ foreach side {-1 1} {
 
 # ---------------------------------------------------------------------------
 # shaper: PU path on the left, PD path in the mirrored places on the right
-proc span {name} {
-    lassign [fingers $name] w l nf
-    expr {$nf * [pitchof $l $nf] / 2.0}
-}
-proc half {name} {expr {round([lindex [fingers $name] 0] * 100) / 200.0}}
-proc device {name model x y} {mos $name $model $x $y {*}[fingers $name]}
-proc next {prev gap name} {expr {[d $prev x] + [span $prev] + $gap + [span $name]}}
-proc last {name} {sx $name [d $name nf]}
 
 set ypu 56.0
 set top [expr {$ypu - 0.8}]
