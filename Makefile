@@ -32,7 +32,7 @@ test: deps
 main: deps netlists
 	$(PYTHON) -m tidypulse.main $(CONFIG)
 
-signoff: deps netlists
+signoff: deps netlists layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -1,4 +1,5 @@
 drc off
+units internal
 snap internal
 cellname rename (UNNAMED) tp_core
 load tp_core
