@@ -471,7 +471,6 @@ foreach side {-1 1} {
 
 # ---------------------------------------------------------------------------
 # shaper: PU path on the left, PD path in the mirrored places on the right
-
 set ypu 56.0
 set top [expr {$ypu - 0.8}]
 set hp [tcl::mathfunc::max {*}[lmap n {MPOFFG MPXL MPU MPXD MPUS MNDS MND MNOFFD} {half $n}]]
@@ -640,7 +639,7 @@ via via2 $restx $trest
 # gate feeds, supplies and ports along the bottom edge
 set rail(VSS) 1.0
 set rail(VDD) 2.2
-set join {T 3.3 NB 4.1 EN 4.9 ENB 5.7 RS 6.5 RSB 7.3 CLAMP 8.1 CLAMPB 8.9}
+set join [list VDD $rail(VDD) T 3.3 NB 4.1 EN 4.9 ENB 5.7 RS 6.5 RSB 7.3 CLAMP 8.1 CLAMPB 8.9]
 hwire m2 -$edgex $edgex $rail(VSS) 1.0
 hwire m2 -$edgex $edgex $rail(VDD) 1.0
 
@@ -675,18 +674,8 @@ foreach {net x inner stubs port} $feeds {
     hwire m2 $x $inner $yj 0.4
     via via2 $x $yj
     via via2 $inner $yj
-    if {$port} {
-        set ybot 0
-    } elseif {$net eq "VDD"} {
-        set ybot $rail(VDD)
-    } else {
-        set ybot [dict get $join $net]
-    }
-    if {$net eq "VDD"} {
-        via via2 $inner $ybot
-    } elseif {$net ne "PB"} {
-        via via2 $inner [dict get $join $net]
-    }
+    set ybot [expr {$port ? 0 : [dict get $join $net]}]
+    if {$net ne "PB"} {via via2 $inner [dict get $join $net]}
     vwire m3 $inner $yj $ybot 0.5
     set xin($net,[expr {$inner < 0}]) $inner
 }
