@@ -22,7 +22,8 @@ xbiasa en nba pba vrefa refa refa vdd 0 tp_bias
 vtriga triga_src 0 dc 0 ac 1 pwl(0 0 200n {vdd})
 rtriga triga_src triga 50
 xa triga high high low en nba pba ta edgea vdd 0 tp_trigen
-xsa ta low high en nba pba pua pda vdd 0 tp_shaper
+evcma vcma 0 vdd 0 0.3333
+xsa ta low high en nba pba vcma pua pda vdd 0 tp_shaper
 
 * reset detector, T held at the threshold of the latch reset
 xbiasb en nbb pbb vrefb refb refb vdd 0 tp_bias
@@ -36,12 +37,14 @@ rtc tc tc_src 10 noisy=0
 xc low high high low en nbc pbc tc edgec vdd 0 tp_trigen
 .nodeset v(xc.q)={vdd} v(xc.q_b)=0 v(xc.q_n)=0
 
-* shaper outputs into noiseless 1.37k loads, which stand for the filter resistors above the pulse rate
+* shaper outputs into noiseless 1.37k loads to their rest level, which stand for the filter
+* resistors above the pulse rate
 xbiasd en nbd pbd vrefd refd refd vdd 0 tp_bias
+evcmd vcmd 0 vdd 0 0.3333
 vtd td 0 dc 0 ac 1 pwl(0 0 200n {vdd})
-xd td low high en nbd pbd pud pdd vdd 0 tp_shaper
-rpud pud 0 1.37k noisy=0
-rpdd pdd vdd 1.37k noisy=0
+xd td low high en nbd pbd vcmd pud pdd vdd 0 tp_shaper
+rpud pud vcmd 1.37k noisy=0
+rpdd pdd vcmd 1.37k noisy=0
 
 * dc block on its resting shaper, clamps and reset pair open
 xbiase en nbe pbe vrefe refe refe vdd 0 tp_bias
@@ -69,6 +72,8 @@ set num_threads=1
 op
 let supply = v(high)
 let half_supply = supply / 2
+let rest = v(vcmd)
+set rest = $&rest
 set supply = $&supply
 set half_supply = $&half_supply
 
@@ -79,8 +84,8 @@ meas tran trig_threshold find v(triga) when v(xa.trig_b)=$half_supply rise=1
 meas tran reset_threshold find v(tb) when v(xb.reset_n)=$half_supply fall=1
 meas tran pd_low min v(pdd)
 meas tran pu_high max v(pud)
-let pd_half = ($supply + pd_low) / 2
-let pu_half = pu_high / 2
+let pd_half = ($rest + pd_low) / 2
+let pu_half = ($rest + pu_high) / 2
 meas tran pd_threshold find v(td) when v(pdd)=$&pd_half fall=1
 meas tran pu_threshold find v(td) when v(pud)=$&pu_half rise=1
 set trig_threshold = $&trig_threshold
@@ -100,10 +105,12 @@ meas tran slope_buffer find rate_buffer when v(xf.trig_b)=$half_supply rise=1
 meas tran slope_reset find rate_reset when v(xf.reset_n)=$half_supply fall=1
 meas tran set_time when v(xf.q_n)=$half_supply fall=1
 meas tran reset_time when v(tf)=$reset_threshold rise=1
+meas tran pu_base find v(xcf.pu) at=1.9n
+meas tran pd_base find v(xcf.pd) at=1.9n
 meas tran pu_peak max v(xcf.pu) from=2n to=6n
 meas tran pd_dip min v(xcf.pd) from=2n to=6n
-let pu_mid = pu_peak / 2
-let pd_mid = ($supply + pd_dip) / 2
+let pu_mid = (pu_base + pu_peak) / 2
+let pd_mid = (pd_base + pd_dip) / 2
 meas tran slope_pu find rate_pu when v(xcf.pu)=$&pu_mid rise=1
 meas tran slope_pd find rate_pd when v(xcf.pd)=$&pd_mid fall=1
 meas tran diff_base find vdiff at=1.9n
@@ -117,12 +124,12 @@ meas tran buffer_start when v(xf.trig_b)=$&low_buffer rise=1
 meas tran buffer_stop when v(xf.trig_b)=$&high_buffer rise=1
 meas tran reset_start when v(xf.reset_n)=$&high_buffer fall=1
 meas tran reset_stop when v(xf.reset_n)=$&low_buffer fall=1
-let pu_low = pu_peak * 0.1
-let pu_top = pu_peak * 0.9
+let pu_low = pu_base + (pu_peak - pu_base) * 0.1
+let pu_top = pu_base + (pu_peak - pu_base) * 0.9
 meas tran pu_start when v(xcf.pu)=$&pu_low rise=1
 meas tran pu_stop when v(xcf.pu)=$&pu_top rise=1
-let pd_top = $supply - ($supply - pd_dip) * 0.1
-let pd_low = $supply - ($supply - pd_dip) * 0.9
+let pd_top = pd_base - (pd_base - pd_dip) * 0.1
+let pd_low = pd_base - (pd_base - pd_dip) * 0.9
 meas tran pd_start when v(xcf.pd)=$&pd_top fall=1
 meas tran pd_stop when v(xcf.pd)=$&pd_low fall=1
 let diff_low = diff_base + (diff_peak - diff_base) * 0.1

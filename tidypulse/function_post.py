@@ -46,13 +46,18 @@ def main():
     figure("clamp_lag_ns", max(clamp - close for close, clamp, _ in spans) * 1e9)
     figure("rs_on_ns", min(release - max(close, clamp) for close, clamp, release in spans) * 1e9)
 
-    # envelope left at the close, and the wrong-sign lobe between each trigger and its peak
+    # envelope left as RS starts to close (10% of its swing, before its own edge couples into
+    # the outputs), and the wrong-sign lobe between each trigger and its peak
+    starts = edges(time, waves["v(xdut.rs)"], 0.2 * level, rising=True)
     _, pulses = scan(time, diff, triggers, PEAK_ROW)
     left, lobes = [], []
     for pulse, (close, _, _) in zip(pulses, spans):
         if pulse is None:
             continue
-        left.append(abs(value_at(time, diff, close) - pulse.baseline) / pulse.amplitude)
+        start = starts[(starts > pulse.trigger) & (starts <= close)]
+        if len(start) != 1:
+            fail(f"trigger at {pulse.trigger * 1e9:.2f} ns: RS does not start to close once")
+        left.append(abs(value_at(time, diff, start[0]) - pulse.baseline) / pulse.amplitude)
         select = (time >= pulse.trigger) & (time <= pulse.peak_time)
         lobes.append(max(0.0, pulse.baseline - float(np.min(diff[select]))) / pulse.amplitude)
     if not left:

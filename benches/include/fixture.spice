@@ -36,9 +36,11 @@ rw1 w1src w1 500
 ew0 w0src 0 w0bit 0 {vdd}
 rw0 w0src w0 500
 
-* start with the trigger latch reset, as EN rising from power-down leaves it; an
-* operating point with EN already high can otherwise settle on the latch's middle state
-.nodeset v(xdut.xtrig.q)=0 v(xdut.xswitch.armb)=0 v(xdut.xswitch.kb)=0
+* start with every latch in the state that EN leaves: the trigger latch reset and the reset
+* timer armed. A nodeset alone was lost to gmin stepping at ff_cold, where the operating point
+* with EN high then settled on the trigger latch's middle state; .ic holds these nodes for the
+* operating point and releases them at the start of the transient.
+.ic v(xdut.xtrig.q)=0 v(xdut.xtrig.q_b)={vdd} v(xdut.xswitch.armb)=0 v(xdut.xswitch.kb)=0
 
 xdut vdd 0 en trig w2 w1 w0 rsten test sel1 sel0 phclr outp outn atp atn tidypulse
 

@@ -48,6 +48,36 @@ from schematic simulations at tt unless a corner is named.
 | held value 12% low at 300 mV and 24% low at 400 mV, about 150 mV with the zero pair (first attempt, in the project) | the rectifier leaks backwards once its drive falls below the held node, and its 0.5 µA class-AB idle current charges the hold capacitor whenever the input equals the held value | second attempt below |
 | held value 14% low at 300 mV and 18% low in the whole circuit (second attempt, not taken into the project) | a precision rectifier with an inverting stage on the summing node has no idle current and cannot conduct backwards, but its output lags the summing node by 0.3 ns to 0.4 ns, longer than the 0.27 ns that a 1 ns pulse spends within 5% of its peak | not fixed; the first attempt stays in the project and the peakhold row stays on the pending list |
 
+## Second cut: tp_core, tp_trigen and the drawn core
+
+| Failure | Cause | Fix |
+|---|---|---|
+| VCM 22 mV to 39 mV low at ss_hot, and 127 mV high at ss_cold in another netlist | the kit's p-well to deep n-well diode (`diode_pw2dn`) carries a series resistance of 900e-12 ohm, and ngspice's solution then loses microamperes at its node (a 1 nA resistor current vanished in a three-device deck) | the diode is left out of tp_dcblock; its junction is about 0.2 pF to VDD |
+| code 0 and a bank ratio of 1.96 at ss_cold | the 4 µm, four-finger bank switch fell in a model bin with a negative Pclm at ss, which ngspice reports as fatal and which carries no current, so the code search's first run aborted | switch of 8 µm in four fingers, and every operating point checked free of fatal messages |
+| 5.6 mV differential spike and a −0.37 mV step at each release | PU rested on a 20 µm nfet clamp to VSS and PD on a 50 µm pfet clamp to VDD, so the RS fall kicked the two sides unequally | both sides rest on VCM through equal 60 µm nfet clamps, which also makes the clamps' release charge and a supply step common mode |
+| reset loop time constant 0.56 ns with a 20 µm clamp on VCM | the clamp's on resistance in series with C | clamp of 60 µm, the size of the pair |
+| PU lagged PD by 0.5 ns | a pfet that reset the PU mirror gate between pulses, with a rest trip near 0.75 V at ss_cold | pfet removed, trip lowered |
+| widest codes clipped at ss, bank ratio 1.9 | the triangle's trip near VDD − \|Vtp\| sat 0.15 V above the shaper's threshold | trip held near 1.2 V by a PB-fed pfet |
+| EDGE 0.2 ns to 0.5 ns late after the shaper was narrowed | a slower T start | extra charge current until T reaches about 0.4 V |
+| 1.25% of the envelope left at RS close at ff_cold | rest switches of L = 0.5 µm | L = 1.0 µm |
+| −100 mV common-mode dip at clamp release | the clamps' channel charge on PU and PD | 30 µm dummies on CLAMPB on each side |
+| residual 0.21 mV at tt on the first extracted core against 0.013 mV on the schematic | the RS track ran beside OUTP alone, 0.9 fF more coupling than to OUTN | VCM shield tracks, and every gate stub between a P and an N drain (0.02 fF apart, 0.007 mV) |
+| LVS shorts of EN and of VCM to VSS | a VSS drop over the EN feed, and a decoupling unit's top plate over its own bottom-plate strip | drop moved, units flipped with their strips outward |
+| Magic DRC LU.3 | p-diffusion of the widened MPU more than 15 µm from an n-tap | taps beside MPXL and MPU and their mirrors |
+
+## Second cut: tp_swctl
+
+| Failure | Cause | Fix |
+|---|---|---|
+| release sigma 0.5 ns at tt | the timer current came from NB, which carries 4.7% sigma from the bias's small diodes, and the timer started at EDGE falling, which moves 0.12 ns with T's PB current | res_high_po ramps started by EDGE rising, timed by local ratios only (0.043 ns to 0.053 ns) |
+| an RC ramp sensed by a weak pfet spread 1.6 to 1 over corners | the trip followed the threshold, which falls hot while res_high_po rises hot | nfet trip near 1 V against a resistor load that tracks the ramp resistor (1.2 to 1) |
+| sense nodes rose to 2.4 V between cycles | they floated, and the long sense nfet's gate coupled into them | loads switched by ARM, nodes held low while armed |
+| a release only every second period | the sense gate doubled the ramp capacitance | shorter resistor, smaller sense nfet |
+| CLAMP 0.23 ns to 0.43 ns after RS | the clamp latch was set from the RS stage's input through two 4 µm pfets in series | latch set from the node that starts the RS stages, 6 µm pfets (0.07 ns to 0.17 ns) |
+| release 0.5 ns late after an idle gap at ss_cold, then alternating | two 3 µm pfets in series could not precharge the ramp within 2 ns | 5 µm pfets |
+| a missing or extra first pulse in about one residual sample in 20 | an operating point with EN high in the timer latches' middle state | nodesets on the state that EN leaves, in the bench fixture |
+| tp_swctl at 0.367 mW | 8 × 2 µm ramp capacitors on 1.41 µm resistors | 3 × 2 µm on 0.69 µm resistors (0.322 mW) |
+
 ## Benches
 
 | Failure | Cause | Fix |
@@ -58,3 +88,5 @@ from schematic simulations at tt unless a corner is named.
 | function post found two RS releases after the first trigger at ff_cold | the first trigger follows the operating point, where RS may already be closed, and its EDGE opens RS at once | RS timing is taken from the second trigger on |
 | the pulse bench stopped on a wake-up pulse cut off by the end of its window (ss_hot) | the measurement raised an error for any window whose pulse had no half-maximum edge | such a window holds no valid pulse, and the error is raised only where exactly one pulse per trigger is required |
 | whole run of the first cut: two residual runs at ss_cold had not finished after 20 minutes, and the pulse, function and peak-hold benches started from a half-set trigger latch at some corners | an operating point with EN high can settle on the latch's middle state | `.nodeset` of the latch output to its reset state in the bench fixture; the spurious pulses before the first trigger at ff_cold, from the rest clamps starting open, are still open |
+| power-down current read 100 µA | the mixer quad's bias and tails were fed from the IP's supply node | the quad has a supply of its own in the fixture |
+| the residual row judged "not printed in mV" | a residual of a few microvolts looks like a missing unit prefix to the tool | the residual benches list `residual_mv` as printed |
