@@ -1,4 +1,4 @@
-CELLS := tp_bias tp_trigen tp_swctl tp_core tp_vcmbuf tp_tmux tp_peakhold
+CELLS := tp_bias tp_trigen tp_swctl tp_core tp_shaper tp_vcmbuf tp_tmux tp_peakhold
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/tidypulse.toml
 PYTHON ?= python3

@@ -7,6 +7,9 @@ jitter: trigger-to-pulse jitter of the pulse path, an estimate from .noise
 * transient, and divided by the slope of that node at the switching level. Noise slower than one
 * edge never meets the full static gain of the stage, which is why the band starts there. The
 * stages are summed in quadrature, which counts the bias noise shared by PU and PD twice.
+* The shaper stages are held at their switching points on tp_shaper's schematic, because the
+* drawn core cannot be held there through its filter capacitors; their slopes come from a pulse
+* of the drawn core.
 * KLU breaks .noise, so the default solver is used.
 .option sparse
 

@@ -1,8 +1,9 @@
-"""Reset pair at its operating point: threshold, overdrive and on resistance.
+"""Reset pair at its operating point: threshold, overdrive and on resistance of each side.
 
-A command bench of the sign-off tool. It takes the reset devices (the nfet_01v8 of
-tp_dcblock whose gate is RS) from the corner's netlist, biases one copy with source and
-body on VCM = VDD/3 and gate on VDD, and reads its threshold and on resistance.
+A command bench of the sign-off tool. It takes the devices gated by RS between OUTP (or
+OUTN) and VCM from the corner's netlist of tp_core, schematic or extracted, keeps their
+terminals as the netlist has them, and biases each side with VCM = VDD/3 on its source,
+the gate on VDD and 1 mV across it.
 """
 
 import os
@@ -17,12 +18,12 @@ DECK = """reset pair at VCM
 vgate gate 0 {{vdd}}
 vsource source 0 {{vcm}}
 vdrain drain 0 {{vcm + 1m}}
-{device}
+{devices}
 .control
 set num_threads=1
 op
 let ron = 1m / abs(i(vdrain))
-let vth = @m.xswitch.msky130_fd_pr__nfet_01v8[vth]
+let vth = @m.xswitch0.msky130_fd_pr__nfet_01v8[vth]
 let vov = v(gate) - v(source) - vth
 echo "ron_ohm = $&ron"
 echo "vth_mv = $&vth"
@@ -30,47 +31,66 @@ echo "vov_mv = $&vov"
 .endc
 .end
 """
+FIGURES = re.compile(r"^(ron_ohm|vth_mv|vov_mv) = (\S+)$", re.M)
 
 
-def subcircuit(text, name):
+def device_lines(text):
+    """Every instance line of the netlist, continuation lines joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    inside = False
-    for line in lines:
-        words = line.split()
-        if words[:2] == [".subckt", name] or words[:2] == [".SUBCKT", name]:
-            inside = True
-        elif inside and words and words[0].lower() == ".ends":
-            return
-        elif inside:
-            yield line
+    return [line.split() for line in lines if line[:1] in "xX"]
+
+
+def side(devices, output):
+    """Devices of one side: nfet_01v8 gated by RS with OUTP or OUTN on one end and VCM on the other."""
+    found = []
+    for words in devices:
+        if len(words) < 6 or words[5] != "sky130_fd_pr__nfet_01v8":
+            continue
+        drain, gate, source, body = (word.upper() for word in words[1:5])
+        if gate == "RS" and {drain, source} == {output, "VCM"}:
+            found.append(words)
+    return found
+
+
+def simulate(folder, name, devices):
+    nodes = {"OUTP": "drain", "OUTN": "drain", "RS": "gate", "VCM": "source", "VSS": "0"}
+    lines = []
+    for index, words in enumerate(devices):
+        terminals = []
+        for node in words[1:5]:
+            if node.upper() not in nodes:
+                fail(f"a reset device has a terminal on {node}, which the bench cannot bias")
+            terminals.append(nodes[node.upper()])
+        lines.append(" ".join([f"xswitch{index}", *terminals, *words[5:]]))
+    (folder / f"{name}.sp").write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"],
+                                                   devices="\n".join(lines)))
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    values = {key: float(value) for key, value in FIGURES.findall(result.stdout)}
+    if result.returncode != 0 or len(values) != 3:
+        fail(f"ngspice did not give the switch figures, see {name}.log")
+    return values
 
 
 def main():
     folder = run_dir()
-    text = open(os.environ["SIGNOFF_NETLIST"]).read()
-    devices = [line for line in subcircuit(text, "tp_dcblock")
-               if line[:1] in "xX" and "sky130_fd_pr__nfet_01v8 " in line and line.split()[2].upper() == "RS"]
-    if len(devices) != 2:
-        fail(f"{len(devices)} reset devices gated by RS in tp_dcblock, two expected")
-    sizes = {re.sub(r"^\S+\s+(\S+\s+){4}", "", line) for line in devices}
-    if len(sizes) != 1:
-        fail("the two reset devices differ in size")
+    devices = device_lines(open(os.environ["SIGNOFF_NETLIST"]).read())
+    sides = {output: side(devices, output) for output in ("OUTP", "OUTN")}
+    if not all(sides.values()):
+        fail("no reset device gated by RS between OUTP or OUTN and VCM")
 
-    device = "xswitch drain gate source source " + sizes.pop()
-    (folder / "switch.sp").write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], device=device))
-    result = subprocess.run(["ngspice", "-b", "switch.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "switch.log").write_text(result.stdout + result.stderr)
-    values = dict(re.findall(r"^(ron_ohm|vth_mv|vov_mv) = (\S+)$", result.stdout, re.M))
-    if result.returncode != 0 or len(values) != 3:
-        fail("ngspice did not give the switch figures, see switch.log")
-    figure("ron_ohm", float(values["ron_ohm"]))
-    figure("vth_mv", float(values["vth_mv"]) * 1e3)
-    figure("vov_mv", float(values["vov_mv"]) * 1e3)
+    positive = simulate(folder, "switch_p", sides["OUTP"])
+    negative = simulate(folder, "switch_n", sides["OUTN"])
+    figure("ron_ohm", max(positive["ron_ohm"], negative["ron_ohm"]))
+    figure("vth_mv", max(positive["vth_mv"], negative["vth_mv"]) * 1e3)
+    figure("vov_mv", min(positive["vov_mv"], negative["vov_mv"]) * 1e3)
+    mismatch = abs(positive["ron_ohm"] - negative["ron_ohm"]) / min(positive["ron_ohm"], negative["ron_ohm"])
+    figure("ron_mismatch_pct", mismatch * 100)
 
 
 if __name__ == "__main__":

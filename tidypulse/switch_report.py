@@ -26,8 +26,9 @@ def main():
 
     print("# Reset pair at its operating point\n")
     print("Made by `make switch-report`, which runs the switch bench (`tidypulse/switch_bench.py`)")
-    print("through `signoff sim` at each corner on the schematic netlist of tp_core. One reset")
-    print("device is biased with source and body on VCM = VDD/3, gate on VDD and 1 mV across it.\n")
+    print("through `signoff sim` at each corner on the netlist of tp_core that the configuration")
+    print("simulates (the extracted layout). Each side of the pair is biased with its source and")
+    print("body terminals as the netlist has them, VCM = VDD/3, gate on VDD and 1 mV across it.\n")
     print("| Corner | Process | VDD (V) | Temperature (C) | Threshold (mV) | Overdrive (mV) | On resistance (Ohm) |")
     print("|---|---|---|---|---|---|---|")
     for corner, values in rows:
