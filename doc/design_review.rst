@@ -130,3 +130,105 @@ The last column names the test or run that covers the case now, or the stage tha
        the high time nor the low time.
      - The function bench at every corner runs eight triggers high for 1 ns and then eight
        high for 9.5 ns (low for 0.5 ns).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as built at the typical corner, with the residual bench run for
+nine mismatch samples. Its cases continue the table above. The second cut changed the
+architecture in one place, the rest level of the shaper outputs, and that change is case
+22, worked through in the same way before it was taken in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The release timer's current came from a 4/0.5 mirror of a 1 µm² NB diode, so the
+       release moved with a sigma of 0.50 ns at tt and 3 of 9 samples released inside the
+       residual window (6.1 mV). The release row judged only the nominal sample.
+     - high
+     - The release is timed by res_high_po ramps started by EDGE rising and sensed against
+       a resistor load that tracks the ramp, so only local ratios set it. No NB current is
+       used. The sigma is 0.05 ns.
+     - The row ``rs_release`` (residual bench, mean plus 3 sigma of 20 samples, at most
+       8.5 ns at every corner) and the residual row.
+   * - 15
+     - PU rested on a 20 µm nfet clamp with a 6.5 µm slope capacitor and PD on a 50 µm pfet
+       clamp with a 9.5 µm one, so the RS fall kicked the two sides unequally: a 5.6 mV
+       spike and a −0.37 mV step through the window, the whole nominal residual.
+     - high
+     - Both shaper outputs rest on VCM through equal 60 µm nfet clamps with equal dummies,
+       and every device of one side has its mirror on the other (case 22).
+     - The residual bench prints ``release_spike_mv`` and ``release_step_mv`` at every
+       corner, and the capacitor recovery of both sides.
+   * - 16
+     - The pair's body sits on VCM and RS swings the full supply, so VCM rose 19 mV at each
+       close and fell 15 mV at each release. At ss_hot VCM settled 28 mV low. A run with
+       RSTEN at 0 at ss_hot showed that most of this was not the buffer: the kit's p-well
+       to deep n-well diode model, placed on VCM, made ngspice lose microamperes at that
+       node.
+     - medium
+     - The last RS stage is starved to a fall of about 0.5 ns with RSB as its aligned
+       complement, dummies of the pair on RSB and of the clamps on CLAMPB take the gate
+       charge off VCM, two MIM units decouple VCM beside the pair, and the diode model is
+       left out of the schematic.
+     - The row ``function_cm`` at every corner, and the failure recorded in
+       ``doc/failures.md``.
+   * - 17
+     - CLAMP closed 0.91 ns after RS, so the reset loop ran for 2.6 ns rather than the
+       3.5 ns that the on-time row reported.
+     - medium
+     - The clamp latch is set by the node that starts the RS stages.
+     - The function bench prints ``clamp_lag_ns`` (row ``clamp_lag``, at most 0.2 ns) and
+       counts the on-time only while both are closed (row ``rs_on``).
+   * - 18
+     - With PD clamped to VDD and PU to VSS in the window, a 3 mA step of another block on
+       the shared 1 Ω feed reached OUTN alone (2.2 mV at tt).
+     - medium
+     - Both sides rest on VCM (case 22), so a supply step reaches them alike.
+     - The row ``supply_step`` (bench ``supplystep``, 3 mA on the feed 9.5 ns after a
+       trigger, at most 3 mV at every corner).
+   * - 19
+     - The load put both gates of one output on a private tail, which made two source
+       followers and bootstrapped their gate capacitance.
+     - low
+     - Every bench loads the outputs with the Gilbert quad: two current-fed tails, each
+       with one OUTP and one OUTN gate of 20 µm by 0.15 µm, on a supply of its own.
+     - ``benches/include/loads.spice``, used by every bench.
+   * - 20
+     - The clamps' release charge took PU below VSS and PD above VDD, a wrong-sign lobe of
+       −19 mV to −45 mV before each pulse.
+     - low
+     - With both clamps on VCM their release charge is common mode, and dummies on CLAMPB
+       take most of it.
+     - The function bench prints ``wrong_lobe_pct`` (row ``wrong_lobe``, at most 5% of the
+       peak).
+   * - 21
+     - The fixture set only the trigger latch by nodeset, and at ff_cold the clamp latch
+       started open and gave two spurious pulses. On the drawn core the operating point at
+       ff_cold also settled on the trigger latch's middle state, because gmin stepping
+       lost the nodeset.
+     - low
+     - Every latch takes its state from EN. The function bench and the wake-up run start
+       from power-down. Benches of the steady state hold the latches in the state that EN
+       leaves with ``.ic`` for the operating point.
+     - The function row at every corner, and the rows of every steady-state bench, which
+       require exactly one pulse of the right sign at every trigger from the first.
+   * - 22
+     - Moving the rest level of PU and PD from the rails to VCM puts each pulse's charge
+       through the clamps into VCM, and a clamp that is slow to close leaves part of it on
+       C. Worked case: 0.1 pC per side returns through the 60 µm clamp and the pair in
+       series with C (about 0.3 ns at ss_cold), and the two sides' charges are equal and
+       opposite, so VCM carries only their difference. A clamp that closes 1.4 ns after RS
+       leaves 0.3 mV at ss_cold, which is why the clamp must close with RS.
+     - medium
+     - Clamps of the pair's size on both sides, closed with RS (case 17). In power-down
+       VCM is at VSS, and so are PU and PD, so no step couples through C on EN.
+     - The residual and ``supply_step`` rows, the capacitor recovery printed by the
+       residual bench, and the ``enedge`` row.
