@@ -15,8 +15,8 @@ xswitch EDGE T EN RSTEN NB PB RS RSB CLAMP CLAMPB VDD VSS tp_swctl
 xcore T CLAMP CLAMPB RS RSB EN NB PB VCM OUTP OUTN VDD VSS tp_core
 
 * test path
-xmux OUTP OUTN VCM TEST SEL1 SEL0 PB DP DN HOLDP HOLDN ATP ATN VDD VSS tp_tmux
-xhold DP DN TEST PHCLR NB PB VCM HOLDP HOLDN VDD VSS tp_peakhold
+xmux OUTP OUTN VCM TEST SEL1 SEL0 PT DP DN HOLDP HOLDN ATP ATN VDD VSS tp_tmux
+xhold DP DN TEST PHCLR NB PT VCM HOLDP HOLDN VDD VSS tp_peakhold
 
 * wire estimates between blocks
 cwt T VSS 20f
@@ -36,4 +36,5 @@ cwdp DP VSS 10f
 cwdn DN VSS 10f
 cwholdp HOLDP VSS 10f
 cwholdn HOLDN VSS 10f
+cwpt PT VSS 20f
 .ends tidypulse
