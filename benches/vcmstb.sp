@@ -17,7 +17,7 @@ vtest test 0 dc 0
 xbias en nb pb vref ref ref vdd 0 tp_bias
 xvcm vref fb pb en vcm vdd 0 tp_vcmbuf
 xcore t clamp clampb rs rsb en nb pb vcm outp outn vdd 0 tp_core
-xmux outp outn vcm test 0 0 pb dp dn holdp holdn atp atn vdd 0 tp_tmux
+xmux outp outn vcm test 0 0 vdd dp dn holdp holdn atp atn vdd 0 tp_tmux
 xload outp outn vdd 0 mixquad
 cwvcm vcm 0 60f
 

@@ -78,6 +78,22 @@ from schematic simulations at tt unless a corner is named.
 | a missing or extra first pulse in about one residual sample in 20 | an operating point with EN high in the timer latches' middle state | nodesets on the state that EN leaves, in the bench fixture |
 | tp_swctl at 0.367 mW | 8 × 2 µm ramp capacitors on 1.41 µm resistors | 3 × 2 µm on 0.69 µm resistors (0.322 mW) |
 
+## Second cut: tp_tmux and tp_peakhold (third attempt, in the project)
+
+The third attempt is a new design: one PMOS pair per wire compares that wire with its own hold node, the two pairs' currents are summed, and a steering pair takes charge off the hold nodes while the input exceeds the held value.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| gain collapsed near a 380 mV peak (worked by hand) | one pair with its gates on OUTP and OUTN switches fully | one pair per wire against its own hold node, currents summed |
+| soft knee, the zero mode held 40 mV to 90 mV | a standard pfet at L = 0.15 µm has 60 mV to 75 mV per e-fold below threshold | NMOS lvt steering pair (35 mV to 50 mV per e-fold) |
+| HOLDP driven towards 2·VCM − HOLDN overshot by 36% | the amplifier driving it lagged within the pulse | both hold nodes steered, HOLDP through a mirror with a 10 µA threshold |
+| stage 2 starved at ss_cold (−31%) | the folded cascode's current is sinks minus tails, and the tails lost headroom at 1.62 V | NMOS stages with resistor loads, sinks fed from a replica of one tail at its own source voltage |
+| 35% mirror errors | finger widths differed between diodes and mirrors | matched fingers |
+| phase margin 58° at ff_cold | the loop crossed too close to the chain's poles | 500 Ω in series with each hold capacitor (82° to 96°) |
+| the zero mode crept to 68 mV to 113 mV | a continuous-time knee integrates a flat input | an arming latch keeps the steering off until the input first exceeds the held value by about 20 mV |
+| the readout lost 6 mV to 10 mV | followers at L = 1 µm, DIBL across unequal drain voltages | followers at L = 2 µm |
+| scratch runs about 7% off at ss_cold | plain ngspice without the HSPICE compatibility mode that the sign-off runs use | scratch runs with `set ngbehavior=hsa` |
+
 ## Benches
 
 | Failure | Cause | Fix |
