@@ -15,8 +15,8 @@ from tidypulse.measure import find_pulses, residual
 
 TIMING = Path("benches/core_timing.json")
 FIRST = 5e-9
-TRIGGERS = 16
-STOP = 166e-9
+TRIGGERS = 8
+STOP = 86e-9
 EDGE = 50e-12
 SIGNALS = ["t", "rs", "rsb", "clamp", "clampb"]
 

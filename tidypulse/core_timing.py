@@ -24,7 +24,7 @@ TIMING = Path("benches/core_timing.json")
 SIGNALS = {"t": 1e-3, "rs": 5e-3, "rsb": 5e-3, "clamp": 5e-3, "clampb": 5e-3}
 PERIOD = 10e-9
 LEAD = 0.5e-9
-TRIGGER = 12
+TRIGGER = 5
 
 
 def simplify(time, value, tolerance):

@@ -38,7 +38,7 @@ def plot(config):
     bottom.plot(shown, diff[select] * 1e3, color="k")
     bottom.axvspan(9, 10, color="0.9")
     bottom.set_ylabel("OUTP - OUTN (mV)")
-    bottom.set_xlabel("time after the 15th trigger (ns)")
+    bottom.set_xlabel("time after a trigger in the steady state (ns)")
     top.set_title("tidypulse at tt, schematic (residual bench)", fontsize=10)
     figure.tight_layout()
     PLOT.parent.mkdir(exist_ok=True)

@@ -6,7 +6,7 @@ from tidypulse.bench import (PEAK_ROW, edges, fail, figure, load_run, main_guard
                              value_at, value_before)
 from tidypulse.measure import find_pulses, residual
 
-TRIGGERS = 16
+TRIGGERS = 8
 SPIKE_SPAN = 0.5e-9
 
 

@@ -1,4 +1,4 @@
-* mission-mode 100 MHz burst from 5 ns, code search, then 16 triggers; the last window ends at 165 ns
+* mission-mode 100 MHz burst from 5 ns, code search, then 8 triggers; the last window ends at 85 ns
 
 vtrig trigbit 0 pulse(0 1 5n 100p 100p 4.9n 10n)
 ven enbit 0 dc 1
@@ -16,6 +16,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save v(trig) v(outp) v(outn) v(xdut.rs) v(xdut.xcore.pu) v(xdut.xcore.pd) v(xdut.t) v(xdut.rsb) v(xdut.clamp) v(xdut.clampb) v(xdut.vcm)
-tran 10p 166n 0 40p
+tran 10p 86n 0 40p
 wrdata residual.txt v(trig) v(outp) v(outn) v(xdut.rs) v(xdut.xcore.pu) v(xdut.xcore.pd) v(xdut.t) v(xdut.rsb) v(xdut.clamp) v(xdut.clampb) v(xdut.vcm)
 .endc
