@@ -77,6 +77,9 @@ from schematic simulations at tt unless a corner is named.
 | release 0.5 ns late after an idle gap at ss_cold, then alternating | two 3 µm pfets in series could not precharge the ramp within 2 ns | 5 µm pfets |
 | a missing or extra first pulse in about one residual sample in 20 | an operating point with EN high in the timer latches' middle state | nodesets on the state that EN leaves, in the bench fixture |
 | tp_swctl at 0.367 mW | 8 × 2 µm ramp capacitors on 1.41 µm resistors | 3 × 2 µm on 0.69 µm resistors (0.322 mW) |
+| CLAMP 0.16 ns to 0.36 ns after RS on the extracted core | the latch set went through two pfets in series, an inverter and a 6 µm pfet into about 230 fF | a 14 µm pull-up driven in step with RS and ended once the latch is set, in series with the latch's pull-down so that the two never fight (0.02 ns to 0.05 ns) |
+| a wider latch path, tried first, reached only 0.19 ns at ss_cold | the larger gates on the clamp's drive node delayed the clamps' release at EDGE by 0.16 ns | not kept |
+| the RS-driven pull-up held CLAMP closed after an early trigger | it ended only with RS's own release, 0.65 ns after CLAMPB opened | the pull-up also ends when the latch is set |
 
 ## Second cut: tp_tmux and tp_peakhold (third attempt, in the project)
 
