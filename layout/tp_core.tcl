@@ -421,11 +421,12 @@ sky130::deep_nwell_draw
 
 # ---------------------------------------------------------------------------
 # filter resistors: RP and RN between dummy strips, dummies shorted onto VCM
-set yr 51.0
+# the output lines stay put whatever the length: contact heads sit 1 um past the body
 lassign $size(RP) w l
+set yout 47.63
+set yr [expr {$yout + $l / 2.0 + 1.0}]
 place RR sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] 0 $yr l $l nx 4 guard 0
-set yout [expr {$yr - 3.37}]
-set yvcm [expr {$yr + 3.37}]
+set yvcm [expr {$yr + $l / 2.0 + 1.0}]
 rect m1 -3.49 [expr {$yvcm - 0.2}] 3.49 [expr {$yvcm + 0.2}]
 foreach side {-1 1} {
     rect m1 [expr {$side * 3.49}] $yout [expr {$side * 3.25}] $yvcm
@@ -483,7 +484,7 @@ set hn [tcl::mathfunc::max {*}[lmap n {MNX MNXS MNOFFX} {half $n}]]
 set yn [expr {$tx - 0.6 - $hn}]
 set tvss [expr {$yn - $hn - 0.6}]
 
-# PU side pfets in one n-well: power-down switches, mirror pair, output pair
+# PU side pfets in one n-well: power-down switches, mirror pair, output pair, tail cut
 set ntap1 [expr {1.8 - $edgex}]
 device MPOFFG pfet_01v8 [expr {$ntap1 + 0.8 + 0.5 + [span MPOFFG]}] $yp
 device MPOFFT pfet_01v8 [next MPOFFG 0.8 MPOFFT] $yp
@@ -492,7 +493,8 @@ device MPXL pfet_01v8 [next MPOFFU 2.3 MPXL] $yp
 device MPU pfet_01v8 [next MPXL 2.0 MPU] $yp
 device MPXD pfet_01v8 [next MPU 1.3 MPXD] $yp
 device MPUS pfet_01v8 [next MPXD 0.77 MPUS] $yp
-set ntap2 [expr {[last MPUS] + 1.0}]
+device MPUT pfet_01v8 [next MPUS 1.0 MPUT] $yp
+set ntap2 [expr {[last MPUT] + 1.1}]
 rect nwell [expr {$ntap1 - 0.6}] [expr {$yp - $hp - 0.5}] [expr {$ntap2 + 0.6}] [expr {$top + 0.5}]
 foreach x [list $ntap1 $ntap2] {
     tap $x [expr {$yp - $hp}] $top nsc
@@ -510,6 +512,7 @@ midtap $ntapm nsc
 set xen [gateend MPOFFG -1]
 set xpb [gateend MPXL -1]
 set xpg [gateend MPXD -1 -1.0]
+set xtb [gateend MPUT 1]
 foreach side {1 -1} {
     gatebar MPOFFG $side 0 0 {} [expr {[fx MPOFFU 0] + [d MPOFFU padw]}]
     gatebar MPXL $side 0 [expr {[d MPXL nf] - 1}] {} [expr {[fx MPU [expr {[d MPU nf] - 1}]] + [d MPU padw]}]
@@ -523,10 +526,12 @@ for {set k 0} {$k <= [d MPXL nf]} {incr k} {sd MPXL $k [expr {$k % 2 ? $tmid : $
 for {set k 0} {$k <= [d MPU nf]} {incr k} {sd MPU $k [expr {$k % 2 ? $tsrc : $top}]}
 sd MPXD 0 $tmid
 sd MPXD 1 $tgate
-for {set k 0} {$k <= [d MPUS nf]} {incr k} {sd MPUS $k [expr {$k % 2 ? $ypu : $tsrc}]}
+for {set k 0} {$k <= [d MPUS nf]} {incr k} {sd MPUS $k [expr {$k % 2 ? $ypu : $tmid}]}
+for {set k 0} {$k <= [d MPUT nf]} {incr k} {sd MPUT $k [expr {$k % 2 ? $tmid : $tsrc}]}
 track $ntap1 [expr {$ntap2 + 0.6}] $top
-track [sx MPOFFU 1] [last MPUS] $tsrc
+track [sx MPOFFU 1] [last MPUT] $tsrc
 track [sx MPOFFT 1] [sx MPXD 0] $tmid
+track [sx MPUS 0] [sx MPUT [expr {[d MPUT nf] - 1}]] $tmid
 
 # pu_gate: the diode's gate down to its track
 set x [expr {$xpg - 1.2}]
@@ -537,7 +542,7 @@ via via2 $x $tgate
 
 # PU side nfets: input switch, its starved source, power-down pull-down
 set xt [expr {[d MPXL x] - 1.0}]
-device MNX nfet_01v8 [expr {$xt + 0.5 + [span MNX]}] $yn
+device MNX nfet_01v8_lvt [expr {$xt + 0.5 + [span MNX]}] $yn
 set xnb [expr {[last MNX] + 1.5}]
 device MNXS nfet_01v8 [expr {$xnb + 0.5 + [span MNXS]}] $yn
 set xenb [expr {[last MNXS] + 1.5}]
@@ -556,12 +561,34 @@ foreach x [list $ptap1 $ptap2] {
     rect m1 [expr {$x - 0.145}] $tvss [expr {$x + 0.145}] [expr {$yn - $hn}]
     via via1 $x $tvss
 }
-track $ptap1 $ptap2 $tvss
+
+# tail cut inverter beside the starved source, its VDD from the well's drop
+set xvdd -25.3
+device MNTB nfet_01v8_lvt [expr {$ptap2 + 1.2 + [span MNTB]}] $yn
+device MPTB pfet_01v8 [next MNTB 1.7 MPTB] $yn
+set xtbn [gateend MNTB -1 0.6]
+set xtbp [gateend MPTB -1 0.6]
+set ntapl [expr {[last MPTB] + 0.9}]
+rect nwell [expr {[sx MPTB 0] - 0.7}] [expr {$yn - 1.9}] [expr {$ntapl + 0.6}] [expr {$yn + 1.9}]
+tap $ntapl [expr {$yn - 0.6}] [expr {$yn + 0.6}] nsc
+rect m1 [expr {$ntapl - 0.145}] $tvss [expr {$ntapl + 0.145}] [expr {$yn - 0.6}]
+via via1 $ntapl $tvss
+sd MNTB 0 $tvss
+sd MNTB 1 $tx
+sd MPTB 0 $tx
+sd MPTB 1 $tvss
+track $ptap1 [sx MNTB 0] $tvss
+track [sx MPTB 1] $xvdd $tvss
+via via2 $xvdd $tvss
+track [sx MNTB 1] $xtb $tx
+via via2 $xtb $tx
+vwire m3 $xtb $tx $yp 0.5
+via via2 $xtb $yp
 
 # PD side in the mirrored places of MPOFFU, MPU and MPUS
 device MNOFFD nfet_01v8 [expr {-[d MPOFFU x]}] $yp
 device MND nfet_01v8 [expr {-[d MPU x]}] $yp
-device MNDS nfet_01v8 [expr {-[d MPUS x]}] $yp
+device MNDS nfet_01v8_lvt [expr {-[d MPUS x]}] $yp
 set xtr [gateend MNDS 1]
 set xnbr [gateend MND 1]
 set xenbr [gateend MNOFFD -1]
@@ -651,17 +678,17 @@ set xfeed(T) [expr {$xt - 1.1}]
 set xfeed(NB) [expr {$xnb - 1.1}]
 set xfeed(ENB) [expr {$xenb - 1.1}]
 set feeds [list \
-    EN $xfeed(EN) -31.0 [list $xen $yp] 1 \
-    PB $xfeed(PB) -30.1 [list $xpb $yp] 1 \
-    T $xfeed(T) -29.2 [list $xt $yn] 1 \
-    NB $xfeed(NB) -28.3 [list $xnb $yn] 1 \
-    ENB $xfeed(ENB) -27.4 [list $xenb $yn] 0 \
-    T $xfeed(TR) 29.2 [list $xtr $yp $xmnr [expr {$yn - 0.5}] $xmpr [expr {$yn + 0.4}]] 0 \
-    NB $xfeed(NBR) 28.3 [list $xnbr $yp] 0 \
-    ENB $xfeed(ENBR) 27.4 [list $xenbr $yp $xfeed(ENBR) $tenb] 0 \
-    EN $xfeed(ENR) 31.0 [list $xmpen [expr {$yn + 0.3}] $xmnen [expr {$yn - 0.4}]] 0 \
-    VDD $ntap3 30.1 [list $ntap3 $tvdd2] 0]
-set jog {-31.0 32.0 -30.1 32.6 -29.2 33.2 -28.3 33.8 -27.4 34.4 29.2 32.0 28.3 32.6 27.4 33.2 31.0 33.8 30.1 34.4}
+    EN $xfeed(EN) -23.6 [list $xen $yp] 1 \
+    PB $xfeed(PB) -22.7 [list $xpb $yp] 1 \
+    T $xfeed(T) -21.8 [list $xt $yn $xtbp [expr {$yn + 0.6}]] 1 \
+    NB $xfeed(NB) -20.9 [list $xnb $yn] 1 \
+    ENB $xfeed(ENB) -20.0 [list $xenb $yn] 0 \
+    T $xfeed(TR) 21.8 [list $xtr $yp $xmnr [expr {$yn - 0.5}] $xmpr [expr {$yn + 0.4}]] 0 \
+    NB $xfeed(NBR) 20.9 [list $xnbr $yp] 0 \
+    ENB $xfeed(ENBR) 20.0 [list $xenbr $yp $xfeed(ENBR) $tenb] 0 \
+    EN $xfeed(ENR) 23.6 [list $xmpen [expr {$yn + 0.3}] $xmnen [expr {$yn - 0.4}]] 0 \
+    VDD $ntap3 22.7 [list $ntap3 $tvdd2] 0]
+set jog {-23.6 32.0 -22.7 32.6 -21.8 33.2 -20.9 33.8 -20.0 34.4 21.8 32.0 20.9 32.6 20.0 33.2 23.6 33.8 22.7 34.4}
 foreach {net x inner stubs port} $feeds {
     set ys {}
     foreach {xs y} $stubs {
@@ -711,7 +738,7 @@ proc drop {x y1 net} {
     via via2 $x $y1
     via via2 $x $::rail($net)
 }
-drop [expr {$ntap2 + 0.6}] $top VDD
+drop $xvdd $top VDD
 
 # decoupling units below the shaper, bottom plate contacts outward: VSS plates on the rail,
 # VCM plates on m4 to the VCM feeds
@@ -728,9 +755,14 @@ foreach {name side} {CV0 -1 CV1 1} {
 
 # VSS of the shaper and of the dummy strips onto the decoupling plates
 set cvtop [expr {$ycv + $unit / 2 + 0.2}]
+set cvedge [expr {$edgex - 1.8 - $unit + 1.0}]
 foreach {x y} [list $ptap2 $tvss [expr {-$ntap1}] $top [expr {$ntap3 + 1.5}] $tvss2] {
     vwire m3 $x $y $cvtop 0.5
     via via2 $x $y
+    if {abs($x) < $cvedge} {
+        set e [expr {$x < 0 ? -$cvedge : $cvedge}]
+        rect m3 [expr {min($x, $e) - 0.25}] [expr {$cvtop - 0.5}] [expr {max($x, $e) + 0.25}] $cvtop
+    }
 }
 foreach side {-1 1} {vwire m3 [expr {$side * ($dummyx + 0.7)}] $yvss $cvtop 1.0}
 

@@ -29,10 +29,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CN2 W=27 L=27 MF=1 model=cap_
 T {filter unit, 4 in parallel} 1830 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CN3 W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {filter unit, 4 in parallel} 2130 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=RP W=1.41 L=4.74 model=res_high_po spiceprefix=X mult=1}
-T {1.37k filter resistor} 30 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 220 0 0 {name=RN W=1.41 L=4.74 model=res_high_po spiceprefix=X mult=1}
-T {1.37k filter resistor} 330 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=RP W=1.41 L=2.42 model=res_high_po spiceprefix=X mult=1}
+T {0.7k filter resistor, short output pole} 30 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 220 0 0 {name=RN W=1.41 L=2.42 model=res_high_po spiceprefix=X mult=1}
+T {0.7k filter resistor, short output pole} 330 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 220 0 0 {name=MRP W=60 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -15,46 +15,46 @@ C {opin.sym} -400 280 0 0 {name=p8 lab=PU}
 C {opin.sym} -400 320 0 0 {name=p9 lab=PD}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNX W=5.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNX W=7.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1/2 of MNDS} 30 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNXS W=13 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {1/2 of MNDS, lvt like it} 30 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNXS W=22 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {trimmed, pu amplitude equals pd on VCM} 330 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPXD W=4 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {trimmed, pu amplitude equals pd} 330 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPXD W=6 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {mirror input, L=0.2 against dibl} 630 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPXL W=58 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPXL W=88 L=0.5 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {1/2 of MPU} 930 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPU W=116 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPU W=174 L=0.5 nf=24 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {23x of PB, above the nb limit} 1230 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPUS W=8 L=0.2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {35x of PB, above the nb limit} 1230 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPUS W=12 L=0.2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {2x mirror, pulse current} 1530 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MNDS W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MNDS W=15 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pulse switch} 1830 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MND W=25 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+T {lvt pulse switch, conducts from low T so the width follows the bank} 1830 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MND W=38 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {12.5x of NB, pulse current} 2130 -70 0 0 0.2 0.2 {}
+T {19x of NB, pulse current into the 0.7k filter} 2130 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNUR W=0.42 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -136,6 +136,21 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNOFFD W=0.42 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 300 660 0 0 {name=MPUT W=16 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {cuts the mirror tail as T falls} 330 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 660 0 0 {name=MPTB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {fast rise, cut near the switch threshold} 630 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 660 0 0 {name=MNTB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {lvt, tracks the lvt switches} 930 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=pu_gate}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=T}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=x_source}
@@ -156,7 +171,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=pu_source}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=pu_source}
+C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=pu_mid}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=pu_gate}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=PU}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
@@ -236,3 +251,15 @@ C {lab_pin.sym} 20 630 0 0 {name=l97 lab=pd_source}
 C {lab_pin.sym} -20 660 0 0 {name=l98 lab=en_b}
 C {lab_pin.sym} 20 690 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 20 660 0 0 {name=l100 lab=VSS}
+C {lab_pin.sym} 320 630 0 0 {name=l101 lab=pu_source}
+C {lab_pin.sym} 280 660 0 0 {name=l102 lab=t_b}
+C {lab_pin.sym} 320 690 0 0 {name=l103 lab=pu_mid}
+C {lab_pin.sym} 320 660 0 0 {name=l104 lab=VDD}
+C {lab_pin.sym} 620 630 0 0 {name=l105 lab=VDD}
+C {lab_pin.sym} 580 660 0 0 {name=l106 lab=T}
+C {lab_pin.sym} 620 690 0 0 {name=l107 lab=t_b}
+C {lab_pin.sym} 620 660 0 0 {name=l108 lab=VDD}
+C {lab_pin.sym} 920 630 0 0 {name=l109 lab=t_b}
+C {lab_pin.sym} 880 660 0 0 {name=l110 lab=T}
+C {lab_pin.sym} 920 690 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} 920 660 0 0 {name=l112 lab=VSS}

@@ -102,20 +102,21 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {parallel pull-up} 330 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 440 0 0 {name=MNQ0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 440 0 0 {name=MNQ0 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {widened for the stack} 630 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 440 0 0 {name=MNQ1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {widened for a fast reset} 630 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 440 0 0 {name=MNQ1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {widened for the stack} 930 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=MPQB0 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {widened for a fast reset} 930 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=MPQB0 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {widened for a fast reset} 1230 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 440 0 0 {name=MPQB1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -141,27 +142,27 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {widened for the stack} 330 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 660 0 0 {name=MPTH W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 660 0 0 {name=MPTH W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {upper threshold, strong pullup} 630 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 660 0 0 {name=MNTH W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {upper threshold, 3x with MNTH} 630 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 660 0 0 {name=MNTH W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {skewed with MPTH} 930 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 660 0 0 {name=MPTS W=5.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {trip pull-down, 3x for a short reset loop} 930 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 660 0 0 {name=MPTS W=15 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1x PB, holds the trip up at slow corners} 1230 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 660 0 0 {name=MPQN W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {3x PB, holds the trip up at slow corners} 1230 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 660 0 0 {name=MPQN W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {drives the starved switches} 1530 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 660 0 0 {name=MNQN W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {drives the charge switches fast} 1530 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 660 0 0 {name=MNQN W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
