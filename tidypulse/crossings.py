@@ -64,7 +64,8 @@ def main():
 
     benches = ", ".join(f"{bench} ({BLOCKS[bench]})" for bench in BENCHES)
     header = ("# Crossings\n\n"
-              "Each block's shortest benches were run once, on the schematic, at the crossings of "
+              "Each block's shortest benches were run once, with tp_core extracted from its layout and "
+              "the other blocks from their schematics, at the crossings of "
               "the specification's ranges that the five corners do not reach. The table of each "
               "crossing is the one that `signoff sim benches/crossings.toml` wrote, made by "
               f"`make crossings` (`python3 -m tidypulse.crossings`). Benches and the blocks they "

@@ -130,6 +130,7 @@ def main():
         figure("width_below_ns", search.last_pulse(code - 1).width * 1e9)
     if code < 7:
         figure("width_above_ns", search.last_pulse(code + 1).width * 1e9)
+    figure("bank_ratio", search.last_pulse(7).width / search.last_pulse(0).width)
     figure("wake_ns", wake(folder, code) * 1e9)
 
 

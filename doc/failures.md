@@ -97,6 +97,14 @@ The third attempt is a new design: one PMOS pair per wire compares that wire wit
 | the readout lost 6 mV to 10 mV | followers at L = 1 µm, DIBL across unequal drain voltages | followers at L = 2 µm |
 | scratch runs about 7% off at ss_cold | plain ngspice without the HSPICE compatibility mode that the sign-off runs use | scratch runs with `set ngbehavior=hsa` |
 
+## Third cut: tp_shaper and tp_trigen on the extracted core
+
+| Failure | Cause | Fix |
+|---|---|---|
+| code 0, an end of the bank, at ss_cold and ss_hot | the extracted core carries about 110 fF from PU and PD to ground against the schematic's 20 fF estimate (mostly the MIM bottom plates), which added 0.15 ns to 0.23 ns to every width and squeezed the bank's useful range | lvt pulse switches (MNX, MNDS) that conduct from a lower T, so the width follows the bank, 1.5 times the pulse current into a 0.7 kΩ filter resistor, and a faster reset of the triangle (wider bank reset devices and trip inverter) |
+| 2.8% to 4.3% of the envelope left as RS starts to close | the PU side decayed slowly after its peak, because the level-shifting mirror kept sourcing current while its gate discharged | a pfet in series with the mirror's output (MPUT), opened by an inverter on T as T falls, cuts the tail so that PU ends as fast as PD |
+| CLAMP closed 0.35 ns after RS at ss_cold on the branch that drew the shaper | the branch carried the earlier tp_swctl, before the CLAMP assist | merged with the tp_swctl that closes CLAMP from a copy of RS's driver |
+
 ## Benches
 
 | Failure | Cause | Fix |
