@@ -125,8 +125,13 @@ let low_buffer = $supply * 0.1
 let high_buffer = $supply * 0.9
 meas tran buffer_start when v(xf.trig_b)=$&low_buffer rise=1
 meas tran buffer_stop when v(xf.trig_b)=$&high_buffer rise=1
-meas tran reset_start when v(xf.reset_n)=$&high_buffer fall=1
-meas tran reset_stop when v(xf.reset_n)=$&low_buffer fall=1
+* the latch reset is ratioed and need not reach 10% of the supply, so its own swing sets the band
+meas tran reset_high max v(xf.reset_n) from=0 to=1.9n
+meas tran reset_floor min v(xf.reset_n) from=2n to=8n
+let reset_top = reset_high - (reset_high - reset_floor) * 0.1
+let reset_bottom = reset_floor + (reset_high - reset_floor) * 0.1
+meas tran reset_start when v(xf.reset_n)=$&reset_top fall=1
+meas tran reset_stop when v(xf.reset_n)=$&reset_bottom fall=1
 let pu_low = pu_base + (pu_peak - pu_base) * 0.1
 let pu_top = pu_base + (pu_peak - pu_base) * 0.9
 meas tran pu_start when v(xcf.pu)=$&pu_low rise=1
