@@ -29,7 +29,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-main: deps netlists
+main: deps netlists layout
 	$(PYTHON) -m tidypulse.main $(CONFIG)
 
 signoff: deps netlists layout

@@ -39,7 +39,7 @@ def plot(config):
     bottom.axvspan(9, 10, color="0.9")
     bottom.set_ylabel("OUTP - OUTN (mV)")
     bottom.set_xlabel("time after a trigger in the steady state (ns)")
-    top.set_title("tidypulse at tt, schematic (residual bench)", fontsize=10)
+    top.set_title("tidypulse at tt, tp_core extracted from its layout (residual bench)", fontsize=10)
     figure.tight_layout()
     PLOT.parent.mkdir(exist_ok=True)
     figure.savefig(PLOT, dpi=90)
