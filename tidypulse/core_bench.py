@@ -9,7 +9,7 @@ import json
 import os
 from pathlib import Path
 
-from tidypulse.bench import (PEAK_ROW, command_bench, fail, figure, load_run, main_guard,
+from tidypulse.bench import (PEAK_ROW, ROOT, command_bench, fail, figure, load_run, main_guard,
                              run_deck)
 from tidypulse.measure import find_pulses, residual
 
@@ -19,10 +19,13 @@ TRIGGERS = 8
 STOP = 86e-9
 EDGE = 50e-12
 SIGNALS = ["t", "rs", "rsb", "clamp", "clampb"]
+SCHEMATICS = ROOT / "build" / "netlist"
 
 DECK = """tp_core alone at {corner}, controls at the whole circuit's timing
 .include {header}
 .include {netlist}
+.include {bias}
+.include {vcmbuf}
 .include benches/include/loads.spice
 .option reltol=1e-4
 
@@ -52,6 +55,14 @@ wrdata core.txt v(trig) v(outp) v(outn)
 .endc
 .end
 """
+
+
+def schematic(cell):
+    """Netlist of a block that the core's configuration does not list, as xschem wrote it."""
+    path = SCHEMATICS / f"{cell}.spice"
+    if not path.is_file():
+        fail(f"{path} is missing: run make netlists")
+    return path
 
 
 def pwl(points, period):
@@ -84,7 +95,8 @@ def main():
         sources.append(f"v{name} {name}src 0 pwl({pwl(signals[name], period)})")
         sources.append(f"r{name} {name}src {name} 100")
     deck = DECK.format(corner=corner, header=os.environ["SIGNOFF_HEADER"],
-                       netlist=os.environ["SIGNOFF_NETLIST"], first=FIRST * 1e9,
+                       netlist=os.environ["SIGNOFF_NETLIST"], bias=schematic("tp_bias"),
+                       vcmbuf=schematic("tp_vcmbuf"), first=FIRST * 1e9,
                        stop=STOP * 1e9, sources="\n".join(sources))
     run_deck(folder, "core", deck)
 

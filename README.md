@@ -20,59 +20,51 @@ EN ──► tp_bias ─NB,PB,VREF─► tp_vcmbuf ──VCM──► tp_core, t
 
 ## Results
 
-Figures from the schematic (transistors with junction areas and estimated wire loads),
-ngspice 45, taken from the run named below the table. The core is not drawn yet, so no
-figure comes from an extracted layout, and no figure comes from the model yet.
+Figures of the whole circuit with tp_core extracted from its drawn layout (Magic, wiring
+capacitance) and every other block from its schematic (transistors with junction areas
+and estimated wire loads), ngspice 45. Rows marked "extracted core" are judged on that
+netlist by the specification. No figure comes from the model yet.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|---|
-| Peak differential envelope (mV) | ≥ 200 | 286 | 251 | not measured | 376 | 368 | pending (ss_hot) |
-| Width at half maximum (ns) | 0.8 to 1.2 | 0.978 | 0.994 | not measured | 1.051 | 0.976 | pending (ss_hot) |
-| Width code chosen | 1 to 6 (own row) | 2 | 0 | not measured | 3 | 4 | pending |
-| Residual, mean + 3σ of 20 samples (mV) | ≤ 3 | 6.71 | 8.96 | 6.22 | 0.64 | 0.80 | pending |
-| Wake-up from EN (ns) | ≤ 500 | 275 | 355 | no settled pulse | 185 | 175 | pending (ss_hot) |
-| Supply power at 100 MHz (mW) | ≤ 2 | 0.796 | | | | | met |
-| Power-down current at 1.98 V, 85 °C (µA) | ≤ 2 | 0.089 (tt process) | 0.016 (ss process) | | 0.574 (ff process) | | met |
-| Held peak against the true peak (%) | ≤ 10 | 22.1 | 62.6 | 39.1 | 4.2 | 7.2 | pending |
-| Function: bad pulses in a 16-trigger burst | 0 | 0 | 0 | 0 | 0 | 2 | tt met, ff_cold pending |
-| VCM and baselines against VDD/3 (mV, own row) | ≤ 20 | 10.6 | 10.6 | 24.7 | 8.1 | 32.2 | pending |
-| RS release after the trigger (ns, own row) | ≤ 9.0 | 8.01 | 8.33 | 8.74 | 7.40 | 7.10 | met |
-| RS on-time (ns, own row) | ≥ 3 | 3.43 | 3.44 | 3.72 | 3.28 | 3.05 | met |
-| Envelope left at RS close (%, own row) | ≤ 1 | 0.22 | 0.13 | 1.43 | 0.91 | 1.55 | pending |
-| Outputs beyond −0.3 V and VDD + 0.3 V across EN edges (mV, own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| VCM buffer phase margin (°) | ≥ 60 | 96.9 | 99.4 | 99.0 | 96.1 | 95.2 | met |
-| Bias loop phase margin (°, own row) | ≥ 60 | 79.3 | 85.3 | 80.6 | 79.2 | 79.2 | met |
-| Jitter, estimate from .noise (ps, stretch) | ≤ 2 | 2.17 | 2.65 | 2.78 | 1.66 | 1.27 | missed, printed |
+RESULTS_TABLE
 
-Every figure above comes from `signoff run signoff/tidypulse.toml` as `.ci/run` runs it
-on a clean clone of this revision (verdict SIGNOFF OPEN, report in
-`build/signoff/tidypulse/report.json`), on the schematic. The pulse, residual (nominal
-sample), power and function figures at tt are also printed by `make main`. The reset
-pair's threshold and on resistance at every corner are in `doc/reset_switch.md`, and the
-plot of the pulse pair at tt is `doc/pulse_tt.png`.
+RESULTS_SOURCE
 
-The residual misses at tt and the slow corners because the release timer of tp_swctl
-takes its discharge current from small mirror devices: in 3 of 20 samples at tt the
-release moves from 8.0 ns to beyond 9.1 ns, inside the residual window, and the release
-step of about 6 mV is measured there. The nominal sample gives 0.51 mV at tt (`make main`).
-The peak-hold detector's rectifier is too slow and leaks backwards (see
-`doc/failures.md`). At ss_hot the VCM buffer settles 28 mV below VDD/3, so no wake-up
-pulse counts and the pulse bench gives no figure there. Before each pulse the rest
-clamps' release still leaves a wrong-sign dip of about 45 mV for 0.2 ns.
+Rows marked "own row" are the project's, added from the design review. The residual is
+far below its limit at every corner because the two sides rest on VCM through equal
+clamps, so the release and the supply step are common mode, and the release timer's sigma
+is 0.03 ns to 0.06 ns at four corners. At ff_hot the release of the 20 samples falls in
+two groups, 6.8 ns to 7.0 ns and 7.4 ns to 7.6 ns, and the residual stays below 0.14 mV in
+both. The peak-hold detector reads low because the held value is still rising at the end
+of the 32-pulse burst with the larger and shorter pulse of the present shaper (see
+`doc/failures.md`).
+
+## Operating notes
+
+- The trigger period is 10 ns. A trigger that arrives before the pair has released opens
+  it at once, so that pulse starts from an unsettled baseline and is smaller.
+- OUTP and OUTN rest on VCM = VDD/3 between pulses, as do the shaper outputs PU and PD.
+- Test mode (TEST = 1) adds about 1.4 mA to the supply, which the power budget of mission
+  mode does not include.
+- Each output drives the gates of a Gilbert quad (two nfet_01v8 of 20 µm by 0.15 µm per
+  output). A heavier load widens the pulse.
 
 ## Set-up and use
 
 The project needs the sign-off command `signoff`, which is installed on the machine and
 judges the design against the specification's limits. Its last line is the verdict, and
 only SIGNOFF PASS is signed off (SIGNOFF OPEN means that every failure is on the pending
-list in `signoff/pending`). It also needs ngspice, xschem and the sky130A PDK under
+list in `signoff/pending`). It also needs ngspice, xschem, Magic and the sky130A PDK under
 PDK_ROOT.
 
 | Command | What it does |
 |---|---|
-| `make main` | the main job: installs the Python packages, netlists the schematics, runs the pulse, residual, power and function benches on the whole circuit at tt, prints their figures and writes `doc/pulse_tt.png` |
+| `make main` | the main job: installs the Python packages, netlists the schematics, draws tp_core, runs the pulse, residual, power and function benches on the whole circuit at tt, prints their figures and writes `doc/pulse_tt.png` |
 | `make check` | the tests: the measurement's unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (what `.ci/run` calls) |
+| `make layout` | draws tp_core with `layout/tp_core.tcl` in Magic, into `build/layout/tp_core.gds` |
+| `make layout-png` | renders the layout into `doc/tp_core_layout.png` |
+| `make core-timing` | takes one period of tp_core's inputs from the whole circuit at each corner, into `benches/core_timing.json` |
 | `make switch-report` | the reset pair's threshold, overdrive and on resistance at every corner, into `doc/reset_switch.md` |
+| `make crossings` | the crossing runs outside CI, into `doc/crossings.md` |
 
 ## Ports
 
@@ -101,53 +93,77 @@ PDK_ROOT.
 
 Every block is one xschem schematic in `xschem/`, with the reason for each size beside
 the device. The top level `spice/tidypulse.spice` is hand-written SPICE above them, with
-the wire estimates between the blocks. tp_core holds tp_shaper and tp_dcblock and is
-listed to sign-off as one leaf, because it is the cell that will be drawn.
+the wire estimates between the blocks. tp_core holds tp_shaper and tp_dcblock and is the
+drawn cell, so its schematic carries no wire estimates.
 
 | Cell | Function |
 |---|---|
 | tp_bias | NB and PB currents of VREF/R from a res_high_po reference, VREF = VDD/3 from three matched res_high_po units, all off when EN is 0 |
-| tp_trigen | input buffer, edge detector setting a latch that T resets at its top, current-starved charging of a 3-bit MIM bank (T) |
-| tp_swctl | RS closes after the pulse has ended and releases before the next trigger, or at once if a trigger comes first; CLAMP and CLAMPB hold the rest clamps from RS closing to the next EDGE |
-| tp_shaper | current-starved PU (idles low, pulses up) and PD (idles high, pulses down) loaded for slope, with rest clamps |
-| tp_dcblock | MIM C from PU to OUTP and PD to OUTN, 1.37 kΩ res_high_po to VCM, the reset pair in one isolated p-well with its body on VCM |
+| tp_trigen | input buffer, edge detector setting a latch that T resets at its top, current-starved charging of a 3-bit MIM bank (T), and EDGE |
+| tp_swctl | release timer of a res_high_po ramp started by EDGE; RS closes once the pulse has ended, its last stage starved to a fall of about 0.5 ns, and releases before the next trigger, or at once if a trigger comes first; CLAMP follows RS from a copy of its driver and holds the rest clamps to the next EDGE |
+| tp_shaper | current-starved PU (pulses up) and PD (pulses down), both resting on VCM through equal 60 µm nfet clamps with dummies, lvt pulse switches, and a pfet that cuts the PU mirror's tail as T falls |
+| tp_dcblock | MIM C of four 27 µm units from PU to OUTP and PD to OUTN, 0.7 kΩ res_high_po to VCM, the reset pair in one isolated p-well with its body on VCM, dummies on RSB and decoupling on VCM |
 | tp_vcmbuf | five-transistor OTA buffering VREF onto VCM, with VCM decoupling |
 | tp_tmux | three PMOS input pairs on OUTP/OUTN, OUTN/OUTP and VCM/VCM that select by their tails, and the ATP/ATN output mux |
-| tp_peakhold | replica pair on the held value, rectifier and hold capacitors, PHCLR, readout buffers |
+| tp_peakhold | one PMOS pair per wire against its own hold node, an NMOS lvt steering pair that moves the hold nodes while the input exceeds them, an arming latch, PHCLR, and followers of L = 2 µm driving ATP and ATN |
+
+### tp_core layout
+
+`layout/tp_core.tcl` places the kit's device generators in Magic and wires them by hand,
+reading each device's size from the netlist of tp_core. The filter capacitors form a
+common-centroid array with dummies, the reset pair is interdigitated in one p-well inside
+deep n-well with its body tapped to VCM, the filter resistors sit between dummies, and the
+two shaper paths and the OUTP, OUTN, PU and PD routes are mirror images. The cell is
+136 µm by 124 µm (`doc/tp_core_layout.png`).
+
+LAYOUT_FIGURES
 
 ## Verification
 
-Benches are plain ngspice decks in `benches/` (the pulse bench is a command bench,
-`tidypulse/pulse_bench.py`) that feed the supply through 1 Ω, the trigger as a 0 to VDD
-pulse with 100 ps edges through 50 Ω and the control pins through 500 Ω, and load each
-output with two mixer nfet_01v8 of 20 µm by 0.15 µm on a tail and a load
-(`benches/include/`). Every bench whose figure depends on W searches the code per corner
-in three binary steps on a short burst, for the width closest to 1.0 ns, and prints it.
-The residual, width and peak measurement is product code in `tidypulse/measure.py`. It
+Benches are plain ngspice decks in `benches/`, and command benches in `tidypulse/` where a
+bench must search or assemble its own decks. The fixture feeds the supply through 1 Ω, the
+trigger as a 0 to VDD pulse with 100 ps edges through 50 Ω and the control pins through
+500 Ω, and loads each output with a Gilbert quad of two current-fed tails, each with one
+OUTP and one OUTN gate of 20 µm by 0.15 µm (`benches/include/`). The function and pulse
+benches start from power-down. Every bench whose figure depends on W searches the code per
+corner in three binary steps on a short burst, for the width closest to 1.0 ns, and prints
+it. The residual, width and peak measurement is product code in `tidypulse/measure.py`. It
 finds exactly one pulse of the right sign per trigger, at least half the peak row above
 the baseline just before that trigger, or it fails.
 
-CPU time of one run of each bench at tt, from the whole run above with eight runs at a
-time on eight cores (each residual and pulse run includes its code search):
+| Bench | What it runs |
+|---|---|
+| pulse | code search, peak and width at the chosen code, the widths at codes 0 and 7, then wake-up from power-down |
+| residual | code search, then 8 triggers at 100 MHz; the residual of the last four windows, the RS release, the spike and step at the release |
+| supplystep | the residual bench with a 3 mA load step on the 1 Ω feed 9.5 ns after a trigger |
+| function | a 100 MHz burst from power-down; bad pulses, common mode, RS close, release and on-time, CLAMP lag, envelope at the close, wrong-sign lobe |
+| power, powerdown, enedge | supply power in a burst, supply current with EN low, output excursions across EN edges |
+| peakhold, holdstb | the 32-pulse burst in test mode, and the peak-hold loop's phase margin |
+| vcmstb, biasstb | phase margins of the VCM buffer and of the bias loop, through a Tian probe |
+| switch | the reset pair of the extracted core at its operating point |
+| jitter | output noise of each stage at its switching point over its slope, an estimate |
+| core (tp_core alone) | T, RS, CLAMP and CLAMPB from bench sources through 100 Ω with one period taken from the whole circuit at that corner (`benches/core_timing.json`), tp_bias and tp_vcmbuf from their schematics; residual over 8 triggers |
+| caps (tp_core alone) | wiring capacitance of PU, PD, OUTP and OUTN in the extracted netlist |
 
-| Bench | Runs in `signoff run` | CPU time of one run at tt |
+The residual reaches its steady state by the fifth window, so the bench runs 8 triggers
+and measures windows 5 to 8, which agreed with windows 13 to 16 of a 16-trigger run within
+1 µV. Halving the maximum time step from 40 ps to 20 ps moved the nominal residual by
+7 nV at tt and 19 nV at ff_cold (a scratch copy of the residual deck run with `signoff sim`).
+
+Planted faults are patches in `tests/faults/`, each applied by `signoff run` to a copy of
+the project:
+
+| Fault | Built by | Caught by |
 |---|---|---|
-| pulse (command bench, with the 600 ns wake-up run) | 5 | 235 s |
-| residual (16 triggers, reltol 1e-4, 40 ps maximum step) | 100 | 158 s |
-| enedge | 5 | 121 s |
-| function | 5 | 109 s |
-| peakhold | 5 | 92 s |
-| power | 1 | 79 s |
-| jitter | 5 | 62 s |
-| powerdown | 5 | 5 s |
-| vcmstb, biasstb | 5 each | 1 s |
+| the close-delay resistor of tp_swctl drawn 27% short | `make netlists layout` | row rs_after_pulse |
+| the deep n-well under the reset pair left out of the layout | `make layout` | LVS of tp_core (VCM shorted to the substrate) |
 
-The whole run took 41 to 43 minutes on eight cores (317 CPU minutes), over the 30 minutes
-that CI aims at, because of the 100 residual runs. Halving the residual bench's maximum step
-from 40 ps to 20 ps moved the nominal residual at tt by 0.026 mV.
+The crossings of the specification's ranges that the five corners do not reach are run by
+`make crossings` and recorded in `doc/crossings.md`.
 
-The limits are the specification's, locked in `signoff/tidypulse.limits.toml` (a copy of
-the locked file, never edited). `signoff/tidypulse.toml` includes them, adds the
-project's own rows and names every bench. What is not met or not built yet is listed in
-`signoff/pending`. The design review is kept in `doc/design_review.rst`, and design
-failures met on the way in `doc/failures.md`.
+The limits are the specification's, locked in `signoff/tidypulse.limits.toml` and
+`signoff/tp_core.limits.toml` (copies of the locked files, never edited).
+`signoff/tidypulse.toml` judges the whole circuit with tp_core extracted, and
+`signoff/tp_core.toml` judges the drawn core alone (DRC, LVS, extraction and its residual).
+What is not met or not built yet is listed in `signoff/pending`. The design review is kept
+in `doc/design_review.rst`, and design failures met on the way in `doc/failures.md`.
