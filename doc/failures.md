@@ -105,6 +105,17 @@ The third attempt is a new design: one PMOS pair per wire compares that wire wit
 | 2.8% to 4.3% of the envelope left as RS starts to close | the PU side decayed slowly after its peak, because the level-shifting mirror kept sourcing current while its gate discharged | a pfet in series with the mirror's output (MPUT), opened by an inverter on T as T falls, cuts the tail so that PU ends as fast as PD |
 | CLAMP closed 0.35 ns after RS at ss_cold on the branch that drew the shaper | the branch carried the earlier tp_swctl, before the CLAMP assist | merged with the tp_swctl that closes CLAMP from a copy of RS's driver |
 
+## Crossings
+
+These failures were found by `make crossings` and are not mended yet. They stay on the
+pending list.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| RS closes with 1.3% to 3.4% of the envelope left, and the on-time falls to 2.6 ns to 2.9 ns, with low passives against tt, ss or ff devices | the close and release timers of tp_swctl are res_high_po ramps that follow the passives, while the end of the pulse follows the shaper's transistors once the code search has set the width | not mended: the close should count from the end of T rather than from EDGE |
+| RS releases 9.7 ns after the trigger with ff devices at 1.98 V and −20 C and high passives | the release ramp starts from VDD, and the higher supply of the fast corners stretches it to make up for their lower resistance, which high passives no longer do | not mended: the ramp should start from a level that does not follow VDD |
+| the function bench finds no close before the release at that crossing | the release runs into the next trigger, which opens the pair at once | follows the release |
+
 ## Benches
 
 | Failure | Cause | Fix |
