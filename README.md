@@ -25,9 +25,42 @@ capacitance) and every other block from its schematic (transistors with junction
 and estimated wire loads), ngspice 45. Rows marked "extracted core" are judged on that
 netlist by the specification. No figure comes from the model yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Peak differential envelope (mV) | ≥ 200 | 445 | 357 | 349 | 531 | 546 | extracted core | met |
+| Width at half maximum (ns) | 0.8 to 1.2 | 1.034 | 0.957 | 1.019 | 1.038 | 1.022 | extracted core | met |
+| Width code chosen (own row) | 1 to 6 | 3 | 1 | 1 | 3 | 5 | extracted core | met |
+| Bank ratio, width at code 7 over code 0 (own row) | ≥ 2.2 | 2.45 | 2.56 | 2.57 | 3.15 | 2.56 | extracted core | met |
+| Residual, mean + 3σ of 20 samples (mV) | ≤ 3 | 0.112 | 0.064 | 0.068 | 0.159 | 0.170 | extracted core | met |
+| Residual of tp_core alone, mean + 3σ of 20 samples (mV) | ≤ 3 | 0.129 | 0.073 | | 0.200 | | extracted core | met |
+| Wake-up from EN (ns) | ≤ 500 | 245 | 325 | 315 | 185 | 185 | extracted core | met |
+| Supply power at 100 MHz (mW) | ≤ 2 | 1.048 | | | | | extracted core | met |
+| Power-down current at 1.98 V, 85 °C (µA) | ≤ 2 | 0.108 (tt process) | 0.020 (ss process) | | 0.711 (ff process) | | extracted core | met |
+| Held peak against the true peak (%) | ≤ 10 | 11.1 | 15.1 | 12.6 | 5.0 | 8.5 | extracted core | pending |
+| Function: bad pulses in a burst from power-down | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
+| VCM and baselines against VDD/3 (mV, own row) | ≤ 20 | 7.3 | 9.1 | 8.8 | 11.0 | 7.3 | extracted core | met |
+| RS release after the trigger, mean + 3σ of 20 samples (ns, own row) | ≤ 8.5 | 7.71 | 8.33 | 8.43 | 8.08 | 6.94 | extracted core | met |
+| RS and CLAMP both closed (ns, own row) | ≥ 3 | 3.70 | 3.83 | 3.77 | 4.08 | 3.48 | extracted core | met |
+| CLAMP closing after RS (ns, own row) | ≤ 0.2 | 0.040 | 0.054 | 0.054 | 0.028 | 0.025 | extracted core | met |
+| Envelope left as RS starts to close (%, own row) | ≤ 1 | 0.54 | 0.47 | 0.40 | 0.09 | 0.61 | extracted core | met |
+| Wrong-sign lobe before the peak (% of the peak, own row) | ≤ 5 | 0.10 | 0.14 | 0.22 | 0.14 | 0.05 | extracted core | met |
+| Residual with a 3 mA supply step (mV, own row) | ≤ 3 | 0.007 | 0.009 | 0.044 | 0.007 | 0.006 | extracted core | met |
+| Outputs beyond −0.3 V and VDD + 0.3 V across EN edges (mV, own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
+| Reset pair overdrive at VCM (mV, own row) | ≥ 250 | 492 | 314 | 403 | 672 | 595 | extracted core | met |
+| Reset pair on-resistance mismatch (%, own row) | ≤ 1 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
+| VCM buffer phase margin (°) | ≥ 60 | 85.2 | 86.9 | 86.9 | 84.6 | 83.0 | schematic | met |
+| Bias loop phase margin (°, own row) | ≥ 60 | 79.3 | 85.3 | 80.6 | 79.2 | 79.2 | schematic | met |
+| Peak-hold loop phase margin (°, own row) | ≥ 60 | 87.6 | 95.7 | 91.3 | 86.3 | 82.7 | schematic | met |
+| Jitter, estimate from .noise (ps, stretch) | ≤ 2 | 1.24 | 1.51 | 1.62 | 2.58 | 1.23 | tp_shaper schematic | missed, printed |
 
-RESULTS_SOURCE
+Every figure above comes from `signoff run` on `signoff/tidypulse.toml` and
+`signoff/tp_core.toml`, as `.ci/run` ran them on a clean clone of this design (verdicts
+SIGNOFF OPEN and SIGNOFF PASS, 19.7 minutes on eight cores, reports in
+`build/signoff/*/report.json`). "Extracted core" means the whole circuit with tp_core
+from its layout and the other blocks from their schematics. The pulse, residual (nominal
+sample), power and function figures at tt are also printed by `make main`, which plots the
+pulse pair at tt in `doc/pulse_tt.png`. The reset pair's threshold and on resistance at
+every corner are in `doc/reset_switch.md`.
 
 Rows marked "own row" are the project's, added from the design review. The residual is
 far below its limit at every corner because the two sides rest on VCM through equal
@@ -116,7 +149,10 @@ deep n-well with its body tapped to VCM, the filter resistors sit between dummie
 two shaper paths and the OUTP, OUTN, PU and PD routes are mirror images. The cell is
 136 µm by 124 µm (`doc/tp_core_layout.png`).
 
-LAYOUT_FIGURES
+The layout has no DRC violation in KLayout or Magic and matches its schematic in LVS.
+Its extracted wiring capacitance is 393.9 fF on PU against 395.4 fF on PD (0.38%) and
+325.5 fF on OUTP against 325.7 fF on OUTN (0.07%), as the `caps` bench of
+`signoff/tp_core.toml` prints them.
 
 ## Verification
 
@@ -159,7 +195,12 @@ the project:
 | the deep n-well under the reset pair left out of the layout | `make layout` | LVS of tp_core (VCM shorted to the substrate) |
 
 The crossings of the specification's ranges that the five corners do not reach are run by
-`make crossings` and recorded in `doc/crossings.md`.
+`make crossings` and recorded in `doc/crossings.md`. The residual of the nominal sample
+stays below 0.04 mV at every crossing. The reset timers of tp_swctl follow the passives
+while the pulse follows the transistors, so with low passives RS closes with up to 3.4% of
+the envelope left and the on-time falls to 2.6 ns, and with ff devices, 1.98 V, −20 °C and
+high passives RS releases 9.7 ns after the trigger. The peak-hold detector reads 14% to 33%
+low at three crossings. These cases are on the pending list.
 
 The limits are the specification's, locked in `signoff/tidypulse.limits.toml` and
 `signoff/tp_core.limits.toml` (copies of the locked files, never edited).
