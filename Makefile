@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-.PHONY: all deps netlists test check main signoff switch-report core-timing crossings layout layout-png clean
+.PHONY: all deps netlists test check main signoff switch-report core-timing crossings layout layout-png seq flow clean
 
 all: netlists
 
@@ -64,6 +64,15 @@ core-timing: deps netlists
 # crossing runs outside CI, recorded in doc/crossings.md
 crossings: deps netlists
 	$(PYTHON) -m tidypulse.crossings
+
+# tp_selftest in Icarus, then through the stock flow (about a minute) with a picture of the routed block
+seq: deps
+	mkdir -p build/seq
+	SIGNOFF_DIR=build/seq $(PYTHON) -m tidypulse.seq_bench
+
+flow: deps
+	$(PYTHON) -m tidypulse.flow_bench
+	$(PYTHON) layout/render.py build/flow/results/sky130hd/tp_selftest/base/6_final.gds doc/tp_selftest_routed.png 800
 
 clean:
 	rm -rf build

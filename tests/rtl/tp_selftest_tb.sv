@@ -82,12 +82,9 @@ module tp_selftest_tb;
   endtask
 
   // held value read at the strobe, judged by the reference's window
-  task automatic read_hold(string name, int index, logic strobe, logic driven, real value,
-                           int length);
+  task automatic read_hold(string name, int index, logic driven, real value, int length);
     int window;
     logic good;
-    if (strobe !== 1'b1)
-      return;
     readings[index]++;
     window = (triggers - 1) / length;
     case (window)
@@ -129,8 +126,10 @@ module tp_selftest_tb;
     compare("product", product, 32);
     compare("short", short, SHORT);
     #(PERIOD / 2 - 1.0);
-    read_hold("product", 0, product.strobe, product_pins.driven, product_pins.held, 32);
-    read_hold("short", 1, short.strobe, short_pins.driven, short_pins.held, SHORT);
+    if (product.strobe === 1'b1)
+      read_hold("product", 0, product_pins.driven, product_pins.held, 32);
+    if (short.strobe === 1'b1)
+      read_hold("short", 1, short_pins.driven, short_pins.held, SHORT);
     #1.0;
   endtask
 
@@ -148,11 +147,10 @@ module tp_selftest_tb;
 
   // one reading for each window completed since the reset
   task automatic expect_readings();
-    int lengths [2];
-    int want;
-    lengths = '{32, SHORT};
+    int length, want;
     for (int index = 0; index < 2; index++) begin
-      want = triggers / lengths[index] < WINDOWS ? triggers / lengths[index] : WINDOWS;
+      length = index == 0 ? 32 : SHORT;
+      want = triggers / length < WINDOWS ? triggers / length : WINDOWS;
       if (readings[index] != want) begin
         failures++;
         $display("%t %s held value read %0d times, expected %0d", $realtime,
@@ -163,7 +161,8 @@ module tp_selftest_tb;
   endtask
 
   initial begin
-    readings = '{0, 0};
+    readings[0] = 0;
+    readings[1] = 0;
 
     // reset from the unknown state at power-up, with the trigger toggling
     #(PERIOD / 2);
