@@ -116,6 +116,14 @@ pending list.
 | RS releases 9.7 ns after the trigger with ff devices at 1.98 V and −20 C and high passives | the release ramp starts from VDD, and the higher supply of the fast corners stretches it to make up for their lower resistance, which high passives no longer do | not mended: the ramp should start from a level that does not follow VDD |
 | the function bench finds no close before the release at that crossing | the release runs into the next trigger, which opens the pair at once | follows the release |
 
+## tp_selftest
+
+| Failure | Cause | Fix |
+|---|---|---|
+| testbench rejected by Icarus | named-member assignment patterns are not supported for packed structs | a small packing function builds each expected output set |
+| testbench rejected by Icarus 12 | it rejects whole-array assignment and `return` from a task | elements assigned one by one, and the STROBE test moved to the caller |
+| KLayout DRC of the flow took four threads | the stock deck sets `threads(4)` | the flow bench runs a copy of the deck with one thread |
+
 ## Benches
 
 | Failure | Cause | Fix |
