@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-.PHONY: all deps netlists test check main signoff switch-report core-timing crossings layout layout-png seq flow clean
+.PHONY: all deps netlists test check main signoff switch-report core-timing crossings layout layout-png seq flow datasheet clean
 
 all: netlists
 
@@ -73,6 +73,11 @@ seq: deps
 flow: deps
 	$(PYTHON) -m tidypulse.flow_bench
 	$(PYTHON) layout/render.py build/flow/results/sky130hd/tp_selftest/base/6_final.gds doc/tp_selftest_routed.png 800
+
+# tables and plots of doc/datasheet.md from the last sign-off run of both configurations
+RUN_NAME ?= the sign-off run of both configurations in build/signoff
+datasheet: deps
+	$(PYTHON) -m tidypulse.datasheet build/signoff/tidypulse build/signoff/tp_core "$(RUN_NAME)"
 
 clean:
 	rm -rf build

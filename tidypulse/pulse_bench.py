@@ -131,6 +131,8 @@ def main():
     if code < 7:
         figure("width_above_ns", search.last_pulse(code + 1).width * 1e9)
     figure("bank_ratio", search.last_pulse(7).width / search.last_pulse(0).width)
+    for each in range(8):
+        figure(f"width_code{each}_ns", search.last_pulse(each).width * 1e9)
     figure("wake_ns", wake(folder, code) * 1e9)
 
 

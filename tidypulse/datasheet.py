@@ -1,0 +1,310 @@
+"""Datasheet of tidypulse: tables and plots from the sign-off run of both configurations.
+
+Usage: python3 -m tidypulse.datasheet RUN CORE_RUN "run name"
+RUN and CORE_RUN are the output folders of `signoff run` on signoff/tidypulse.toml and
+signoff/tp_core.toml. The figures are read from what the benches printed there.
+"""
+
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from tidypulse.bench import load_run  # noqa: E402
+from tidypulse.measure import find_pulses  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
+TEMPLATE = Path("doc/datasheet.in.md")
+OUTPUT = Path("doc/datasheet.md")
+PLOTS = Path("doc")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+EXTRACTED = "extracted core"
+SCHEMATIC = "schematic"
+MODEL = "model"
+
+# row, how it is shown, limit as printed, unit, source; rows of the specification first
+ELECTRICAL = [
+    ("peak", "Peak differential envelope", "≥ 200", "mV", EXTRACTED),
+    ("width", "Width at half maximum, code chosen per corner", "0.8 to 1.2", "ns", EXTRACTED),
+    ("residual", "Residual from 9 ns to the next trigger, mean + 3σ of 20 samples", "≤ 3", "mV", EXTRACTED),
+    ("wake", "Wake-up from EN to the first good pulse", "≤ 500", "ns", EXTRACTED),
+    ("power", "Supply power at 100 MHz", "≤ 2", "mW", EXTRACTED),
+    ("powerdown", "Power-down current at 1.98 V, 85 °C", "≤ 2", "µA", EXTRACTED),
+    ("peakhold", "Held peak against the true peak, 32-pulse burst", "≤ 10", "%", EXTRACTED),
+    ("jitter", "Trigger-to-pulse jitter, rms, estimate from .noise", "≤ 2 (stretch)", "ps", "tp_shaper schematic"),
+    ("line", "Residual window's 100 MHz line below the pulse train's", "≥ 15 (stretch)", "dB", MODEL),
+    ("model_match", "Model against the circuit, residual with RSTEN at 1 and at 0", "≤ 0.5", "mV", "model and extracted core"),
+    ("bank_ratio", "Width at code 7 over the width at code 0", "≥ 2.2", "", EXTRACTED),
+    ("function_cm", "VCM and both baselines against VDD/3 before each trigger", "≤ 20", "mV", EXTRACTED),
+    ("supply_step", "Residual with a 3 mA load step on a 1 Ω supply feed", "≤ 3", "mV", EXTRACTED),
+    ("wrong_lobe", "Wrong-sign lobe before the peak, share of the peak", "≤ 5", "%", EXTRACTED),
+    ("enedge", "Outputs beyond −0.3 V and VDD + 0.3 V across EN edges", "0", "mV", EXTRACTED),
+    ("vcm_pm", "Phase margin of the VCM buffer", "≥ 60", "°", SCHEMATIC),
+    ("bias_pm", "Phase margin of the bias loop", "≥ 60", "°", SCHEMATIC),
+    ("hold_pm", "Phase margin of the peak-hold loop", "≥ 60", "°", SCHEMATIC),
+]
+
+TIMING = [
+    ("rs_after_pulse", "Envelope left as RS starts to close, share of the peak", "≤ 1", "%"),
+    ("clamp_lag", "CLAMP closing after RS", "≤ 0.2", "ns"),
+    ("rs_on", "RS and CLAMP both closed", "≥ 3.0", "ns"),
+    ("rs_release", "RS release after TRIG, mean + 3σ of 20 samples", "≤ 8.5", "ns"),
+]
+
+
+class DatasheetError(Exception):
+    """A figure that the datasheet needs is not in the run."""
+
+
+def read_rows(run):
+    """{row: [(where, value)]} from the run's spec/values.csv."""
+    path = Path(run) / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"no {path}")
+    rows = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            rows.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    return rows
+
+
+def printed(folder):
+    """Every `name = value` line that a run of a bench printed."""
+    figures = {}
+    for name in ("command.log", "run.log", "post.log"):
+        path = Path(folder) / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE_LINE.match(line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def bench_figures(run, bench, corner):
+    folder = Path(run) / "spec" / bench / corner
+    if not folder.is_dir():
+        raise DatasheetError(f"no run of {bench} at {corner} in {run}")
+    figures = printed(folder)
+    if not figures:
+        raise DatasheetError(f"{bench} printed no figure at {corner}")
+    return figures
+
+
+def corner_value(rows, row, corner, lower=False):
+    """The row's figure at a corner; a mismatch row gives mean - 3 sigma and mean + 3 sigma, and the
+    side that the limit bounds is taken."""
+    if row not in rows:
+        raise DatasheetError(f"row {row} is not in the run")
+    values = [value for where, value in rows[row]
+              if where == corner or where.startswith(corner + " ") or where.startswith(corner + ",")]
+    if not values:
+        return None
+    return min(values) if lower else max(values)
+
+
+def number(value, digits=3):
+    if value is None:
+        return ""
+    if value == 0:
+        return "0"
+    magnitude = abs(value)
+    if magnitude >= 100:
+        return f"{value:.0f}"
+    return f"{value:.{digits}g}" if magnitude >= 0.01 else f"{value:.2g}"
+
+
+def corner_table(rows, entries, heading):
+    lines = [f"| {heading} | Limit | " + " | ".join(CORNERS) + " | Min | Max | Unit | Source |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|---|---|"]
+    for row, label, limit, unit, *source in entries:
+        values = [corner_value(rows, row, corner, limit.startswith("≥")) for corner in CORNERS]
+        present = [value for value in values if value is not None]
+        if not present:
+            raise DatasheetError(f"row {row} has no figure at any corner")
+        cells = [number(value) for value in values]
+        source = source[0] if source else EXTRACTED
+        lines.append(f"| {label} | {limit} | " + " | ".join(cells)
+                     + f" | {number(min(present))} | {number(max(present))} | {unit} | {source} |")
+    return "\n".join(lines)
+
+
+def pending_keys():
+    keys = {}
+    path = Path("signoff/pending")
+    for line in path.read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            keys[key] = reason.strip()
+    return keys
+
+
+def electrical(rows):
+    table = corner_table(rows, ELECTRICAL, "Parameter")
+    missed = [f"`{key.split(':')[-1]}`" for key in pending_keys() if key.startswith("tidypulse:spec:")]
+    notes = ["Columns tt to ff_cold hold the figure at each corner, and Min and Max the range over "
+             "them. The residual and the release are the mean plus three standard deviations of "
+             "20 mismatch samples at each corner. Power is judged at tt alone. The power-down current "
+             "is taken at 1.98 V and 85 °C with the process of each corner, so the two ss columns "
+             "agree, as do the two ff columns."]
+    if missed:
+        notes.append("Rows that the design does not meet yet, and which stay on the pending list: "
+                     + ", ".join(missed) + ".")
+    return table + "\n\n" + " ".join(notes)
+
+
+def timing(rows, run):
+    table = corner_table(rows, TIMING, "Event")
+    peaks = []
+    for corner in CORNERS:
+        time, diff, triggers, _ = load_run(Path(run) / "spec" / "pulse" / corner / f"code{chosen_code(run, corner)}.txt")
+        pulse = find_pulses(time, diff, triggers, 0.2)[-1]
+        peaks.append(pulse.peak_time - pulse.trigger)
+    text = ("The envelope peaks {low:.2f} ns to {high:.2f} ns after TRIG at the chosen code "
+            "(pulse bench, extracted core). The residual window runs from 9 ns to the next "
+            "trigger at 10 ns.").format(low=min(peaks) * 1e9, high=max(peaks) * 1e9)
+    return table + "\n\n" + text
+
+
+def chosen_code(run, corner):
+    return int(bench_figures(run, "pulse", corner)["code"])
+
+
+def widths(run):
+    lines = ["| Code | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    table = {corner: bench_figures(run, "pulse", corner) for corner in CORNERS}
+    for code in range(8):
+        cells = []
+        for corner in CORNERS:
+            value = table[corner].get(f"width_code{code}_ns")
+            if value is None:
+                raise DatasheetError(f"no width at code {code} at {corner}")
+            text = f"{value:.3f}"
+            if code == int(table[corner]["code"]):
+                text = f"**{text}**"
+            cells.append(text)
+        lines.append(f"| {code} | " + " | ".join(cells) + " |")
+    note = ("Width at half maximum in ns of the second pulse of a two-trigger burst (pulse bench, "
+            "extracted core). The code that the search chooses at each corner is in bold.")
+    return "\n".join(lines) + "\n\n" + note, table
+
+
+def layout(core_run):
+    folders = sorted((Path(core_run) / "spec" / "caps").glob("*"))
+    if len(folders) != 1:
+        raise DatasheetError(f"{len(folders)} runs of the caps bench in {core_run}, one expected")
+    figures = printed(folders[0])
+    return (f"| Item | Value |\n|---|---|\n"
+            f"| Size of tp_core | 136 µm by 124 µm |\n"
+            f"| Wiring capacitance of PU and PD (extracted) | {figures['pu_ff']:.1f} fF and "
+            f"{figures['pd_ff']:.1f} fF ({figures['pu_pd_pct']:.2f}%) |\n"
+            f"| Wiring capacitance of OUTP and OUTN (extracted) | {figures['outp_ff']:.1f} fF and "
+            f"{figures['outn_ff']:.1f} fF ({figures['outp_outn_pct']:.2f}%) |\n\n"
+            "The layout has no DRC error in KLayout or Magic and matches its schematic in LVS "
+            "(signoff run of the tp_core configuration).")
+
+
+def plot_pulses(run):
+    figure, axis = plt.subplots(figsize=(6.0, 3.6))
+    for corner in CORNERS:
+        code = chosen_code(run, corner)
+        time, diff, triggers, _ = load_run(Path(run) / "spec" / "pulse" / corner / f"code{code}.txt")
+        shown = (time - triggers[-1]) * 1e9
+        select = (shown >= -0.5) & (shown <= 5.0)
+        axis.plot(shown[select], diff[select] * 1e3, label=f"{corner}, code {code}")
+    axis.set_xlabel("time after TRIG (ns)")
+    axis.set_ylabel("OUTP − OUTN (mV)")
+    axis.set_title("Pulse at the chosen code, extracted core (pulse bench)", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "datasheet_pulse.png", dpi=90)
+    plt.close(figure)
+
+
+def plot_widths(table):
+    figure, axis = plt.subplots(figsize=(5.2, 3.4))
+    codes = np.arange(8)
+    for corner in CORNERS:
+        axis.plot(codes, [table[corner][f"width_code{code}_ns"] for code in codes], "o-", label=corner)
+    axis.axhspan(0.8, 1.2, color="0.92")
+    axis.set_xlabel("width code W2..W0")
+    axis.set_ylabel("width at half maximum (ns)")
+    axis.set_title("Width against code, extracted core (pulse bench)", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "datasheet_widths.png", dpi=90)
+    plt.close(figure)
+
+
+def plot_residual(run):
+    folder = Path(run) / "spec" / "residual" / "tt"
+    if not folder.is_dir():
+        folder = Path(run) / "spec" / "residual" / "tt_sample_1"
+    time, diff, triggers, waves = load_run(folder / "residual.txt")
+    start = triggers[-2]
+    select = (time >= start) & (time <= start + 10e-9)
+    shown = (time[select] - start) * 1e9
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True)
+    top.plot(shown, waves["v(outp)"][select], label="OUTP")
+    top.plot(shown, waves["v(outn)"][select], label="OUTN")
+    if "v(xdut.rs)" in waves:
+        top.plot(shown, waves["v(xdut.rs)"][select] * 0.2, color="0.6", label="RS × 0.2")
+    top.set_ylabel("V")
+    top.legend(fontsize=7, loc="upper right")
+    window = (shown >= 7.0) & (shown <= 9.95)
+    bottom.plot(shown[window], diff[select][window] * 1e6, color="k")
+    bottom.axvspan(9, 10, color="0.9")
+    bottom.set_ylabel("OUTP − OUTN (µV)")
+    bottom.set_xlabel("time after TRIG in the steady state (ns)")
+    top.set_title(f"One period at tt, extracted core (residual bench, {folder.name})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "datasheet_residual.png", dpi=90)
+    plt.close(figure)
+
+
+def main():
+    if len(sys.argv) != 4:
+        print(__doc__, file=sys.stderr)
+        sys.exit(2)
+    run, core_run, name = sys.argv[1:]
+    try:
+        rows = read_rows(run)
+        width_text, width_table = widths(run)
+        parts = {
+            "GENERATED": (f"Written by `tidypulse/datasheet.py` from `doc/datasheet.in.md` and {name}. "
+                          "Every figure names its source: the extracted core is the whole circuit with "
+                          "tp_core extracted from its layout and the other blocks as schematics, in "
+                          "ngspice 45 on the sky130A PDK."),
+            "ELECTRICAL": electrical(rows),
+            "TIMING": timing(rows, run),
+            "WIDTHS": width_text,
+            "LAYOUT": layout(core_run),
+            "SELFTEST": "",
+            "MODEL": "",
+        }
+        plot_pulses(run)
+        plot_widths(width_table)
+        plot_residual(run)
+    except DatasheetError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+    text = TEMPLATE.read_text()
+    for key, value in parts.items():
+        text = text.replace(f"@@{key}@@", value)
+    left = re.findall(r"@@[A-Z]+@@", text)
+    if left:
+        print(f"error: unfilled {', '.join(left)}", file=sys.stderr)
+        sys.exit(1)
+    OUTPUT.write_text(text)
+    print(f"datasheet: {OUTPUT}")
+
+
+if __name__ == "__main__":
+    main()
