@@ -273,11 +273,11 @@ C {lab_pin.sym} 1860 890 0 0 {name=l112 lab=ND1}
 C {lab_pin.sym} 1860 950 0 0 {name=l113 lab=WP}
 C {lab_pin.sym} 1840 920 0 0 {name=l114 lab=VSS}
 T {load} 1900 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2120 920 0 0 {name=RWN W=1 L=7.03 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2120 920 0 0 {name=RWN W=1 L=6.53 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2120 890 0 0 {name=l115 lab=ND1}
 C {lab_pin.sym} 2120 950 0 0 {name=l116 lab=WN}
 C {lab_pin.sym} 2100 920 0 0 {name=l117 lab=VSS}
-T {longer, sets the steering knee} 2160 850 0 0 0.2 0.2 {}
+T {load, as rwp} 2160 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 920 0 0 {name=MND1 W=22 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -522,7 +522,7 @@ C {lab_pin.sym} 2360 1640 0 0 {name=l225 lab=ARMEDB}
 C {lab_pin.sym} 2400 1670 0 0 {name=l226 lab=VSS}
 C {lab_pin.sym} 2400 1640 0 0 {name=l227 lab=VSS}
 T {steering off until armed} 2420 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1880 0 0 {name=MST W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 1880 0 0 {name=MST W=32 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -530,7 +530,7 @@ C {lab_pin.sym} 320 1850 0 0 {name=l228 lab=ST}
 C {lab_pin.sym} 280 1880 0 0 {name=l229 lab=STG}
 C {lab_pin.sym} 320 1910 0 0 {name=l230 lab=VSS}
 C {lab_pin.sym} 320 1880 0 0 {name=l231 lab=VSS}
-T {1.6x nl, 96 uA, sets the step} 340 1810 0 0 0.2 0.2 {}
+T {3.2x nl, 190 uA, sets the step} 340 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 1880 0 0 {name=MHT W=5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
