@@ -38,42 +38,42 @@ C {lab_pin.sym} 1840 200 0 0 {name=l6 lab=TEST}
 C {lab_pin.sym} 1880 230 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 1880 200 0 0 {name=l8 lab=VSS}
 T {test inverter, minimum} 1900 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 200 0 0 {name=MNCp0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2120 200 0 0 {name=MNCp0 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2140 170 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 2100 200 0 0 {name=l10 lab=TEST}
-C {lab_pin.sym} 2140 230 0 0 {name=l11 lab=CLEARB}
+C {lab_pin.sym} 2100 200 0 0 {name=l10 lab=TESTB}
+C {lab_pin.sym} 2140 230 0 0 {name=l11 lab=MNC_P}
 C {lab_pin.sym} 2140 200 0 0 {name=l12 lab=VDD}
-T {nand, 2x for the stack} 2160 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 200 0 0 {name=MNCn0 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {nor3, 3x for the stack} 2160 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 200 0 0 {name=MNCn0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2400 170 0 0 {name=l13 lab=CLEARB}
-C {lab_pin.sym} 2360 200 0 0 {name=l14 lab=TEST}
-C {lab_pin.sym} 2400 230 0 0 {name=l15 lab=MNC_0}
+C {lab_pin.sym} 2360 200 0 0 {name=l14 lab=TESTB}
+C {lab_pin.sym} 2400 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 2400 200 0 0 {name=l16 lab=VSS}
-T {nand, 2x for the stack} 2420 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 440 0 0 {name=MNCp1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {nor} 2420 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 440 0 0 {name=MNCp1 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 410 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 320 410 0 0 {name=l17 lab=MNC_P}
 C {lab_pin.sym} 280 440 0 0 {name=l18 lab=PHCLR}
-C {lab_pin.sym} 320 470 0 0 {name=l19 lab=CLEARB}
+C {lab_pin.sym} 320 470 0 0 {name=l19 lab=MNC_Q}
 C {lab_pin.sym} 320 440 0 0 {name=l20 lab=VDD}
-T {nand, 2x for the stack} 340 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 440 0 0 {name=MNCn1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {nor3, 3x for the stack} 340 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 440 0 0 {name=MNCn1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 580 410 0 0 {name=l21 lab=MNC_0}
+C {lab_pin.sym} 580 410 0 0 {name=l21 lab=CLEARB}
 C {lab_pin.sym} 540 440 0 0 {name=l22 lab=PHCLR}
 C {lab_pin.sym} 580 470 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 580 440 0 0 {name=l24 lab=VSS}
-T {nand, 2x for the stack} 600 370 0 0 0.2 0.2 {}
+T {nor} 600 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 440 0 0 {name=MVCp W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1580 440 0 0 {name=l38 lab=TESTB}
 C {lab_pin.sym} 1620 470 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1620 440 0 0 {name=l40 lab=VSS}
 T {parks nbt low} 1640 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 440 0 0 {name=MREF W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1860 440 0 0 {name=MREF W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -118,8 +118,8 @@ C {lab_pin.sym} 1880 410 0 0 {name=l41 lab=PT}
 C {lab_pin.sym} 1840 440 0 0 {name=l42 lab=NBT}
 C {lab_pin.sym} 1880 470 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 1880 440 0 0 {name=l44 lab=VSS}
-T {2x nb, 20 uA into pt} 1900 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 440 0 0 {name=MPT W=10 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {8x nb, 80 uA into pt} 1900 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 440 0 0 {name=MPT W=40 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 2140 410 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 2100 440 0 0 {name=l46 lab=PT}
 C {lab_pin.sym} 2140 470 0 0 {name=l47 lab=PT}
 C {lab_pin.sym} 2140 440 0 0 {name=l48 lab=VDD}
-T {tail diode, 10 um finger as the tails} 2160 370 0 0 0.2 0.2 {}
+T {tail diode, 10 um fingers as the tails} 2160 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2380 440 0 0 {name=MPTU W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -495,7 +495,7 @@ C {lab_pin.sym} 1580 1640 0 0 {name=l213 lab=XN}
 C {lab_pin.sym} 1620 1670 0 0 {name=l214 lab=ST}
 C {lab_pin.sym} 1620 1640 0 0 {name=l215 lab=VSS}
 T {steering dump, equal to ms1} 1640 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 1640 0 0 {name=MS3 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 1640 0 0 {name=MS3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -503,7 +503,7 @@ C {lab_pin.sym} 1880 1610 0 0 {name=l216 lab=MH}
 C {lab_pin.sym} 1840 1640 0 0 {name=l217 lab=XP}
 C {lab_pin.sym} 1880 1670 0 0 {name=l218 lab=ST}
 C {lab_pin.sym} 1880 1640 0 0 {name=l219 lab=VSS}
-T {copy of ms1 for holdp} 1900 1570 0 0 0.2 0.2 {}
+T {half of ms1, holdp steps less than holdn so the hold common mode cannot run up} 1900 1570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 1640 0 0 {name=MSG W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -576,21 +576,89 @@ C {lab_pin.sym} 2120 1850 0 0 {name=l251 lab=HOLDN}
 C {lab_pin.sym} 2120 1910 0 0 {name=l252 lab=HCN}
 C {lab_pin.sym} 2100 1880 0 0 {name=l253 lab=VSS}
 T {500 ohm, phase margin} 2160 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 1880 0 0 {name=MCLP W=0.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2380 1880 0 0 {name=MCLP W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2400 1850 0 0 {name=l254 lab=HOLDP}
+C {lab_pin.sym} 2400 1850 0 0 {name=l254 lab=HCP}
 C {lab_pin.sym} 2360 1880 0 0 {name=l255 lab=CLEAR}
 C {lab_pin.sym} 2400 1910 0 0 {name=l256 lab=VCM}
 C {lab_pin.sym} 2400 1880 0 0 {name=l257 lab=VSS}
-T {clear, long for leakage} 2420 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2120 0 0 {name=MCLN W=0.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {clear, about 0.5 kohm} 2420 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2120 0 0 {name=MCLN W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 2090 0 0 {name=l258 lab=HOLDN}
+C {lab_pin.sym} 320 2090 0 0 {name=l258 lab=HCN}
 C {lab_pin.sym} 280 2120 0 0 {name=l259 lab=CLEAR}
 C {lab_pin.sym} 320 2150 0 0 {name=l260 lab=VCM}
 C {lab_pin.sym} 320 2120 0 0 {name=l261 lab=VSS}
-T {clear, long for leakage} 340 2050 0 0 0.2 0.2 {}
+T {clear, about 0.5 kohm} 340 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 2120 0 0 {name=MCLX W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 580 2090 0 0 {name=l262 lab=HCP}
+C {lab_pin.sym} 540 2120 0 0 {name=l263 lab=CLEAR}
+C {lab_pin.sym} 580 2150 0 0 {name=l264 lab=HCN}
+C {lab_pin.sym} 580 2120 0 0 {name=l265 lab=VSS}
+T {shorts the held value} 600 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2120 0 0 {name=MXZ W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 840 2090 0 0 {name=l266 lab=XP}
+C {lab_pin.sym} 800 2120 0 0 {name=l267 lab=ARMEDB}
+C {lab_pin.sym} 840 2150 0 0 {name=l268 lab=VSS}
+C {lab_pin.sym} 840 2120 0 0 {name=l269 lab=VSS}
+T {holds xp low until armed, so no steering device conducts through the idle tail} 860 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2120 0 0 {name=MNCp2 W=2.52 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1100 2090 0 0 {name=l270 lab=MNC_Q}
+C {lab_pin.sym} 1060 2120 0 0 {name=l271 lab=TDB}
+C {lab_pin.sym} 1100 2150 0 0 {name=l272 lab=CLEARB}
+C {lab_pin.sym} 1100 2120 0 0 {name=l273 lab=VDD}
+T {nor3, 3x for the stack} 1120 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 2120 0 0 {name=MNCn2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1360 2090 0 0 {name=l274 lab=CLEARB}
+C {lab_pin.sym} 1320 2120 0 0 {name=l275 lab=TDB}
+C {lab_pin.sym} 1360 2150 0 0 {name=l276 lab=VSS}
+C {lab_pin.sym} 1360 2120 0 0 {name=l277 lab=VSS}
+T {nor3} 1380 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 2120 0 0 {name=RDLY W=1 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2150 0 0 {name=l278 lab=TEST}
+C {lab_pin.sym} 1600 2090 0 0 {name=l279 lab=TD}
+C {lab_pin.sym} 1580 2120 0 0 {name=l280 lab=VSS}
+T {130 kohm, with cdly holds the clear about 25 ns after test rises} 1640 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 2120 0 0 {name=CDLY W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1880 2090 0 0 {name=l281 lab=VSS}
+C {lab_pin.sym} 1840 2120 0 0 {name=l282 lab=TD}
+C {lab_pin.sym} 1880 2150 0 0 {name=l283 lab=VSS}
+C {lab_pin.sym} 1880 2120 0 0 {name=l284 lab=VSS}
+T {gate capacitance, about 0.35 pF} 1900 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 2120 0 0 {name=MTDp W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2140 2090 0 0 {name=l285 lab=VDD}
+C {lab_pin.sym} 2100 2120 0 0 {name=l286 lab=TD}
+C {lab_pin.sym} 2140 2150 0 0 {name=l287 lab=TDB}
+C {lab_pin.sym} 2140 2120 0 0 {name=l288 lab=VDD}
+T {delay inverter, minimum} 2160 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 2120 0 0 {name=MTDn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2400 2090 0 0 {name=l289 lab=TDB}
+C {lab_pin.sym} 2360 2120 0 0 {name=l290 lab=TD}
+C {lab_pin.sym} 2400 2150 0 0 {name=l291 lab=VSS}
+C {lab_pin.sym} 2400 2120 0 0 {name=l292 lab=VSS}
+T {delay inverter, minimum} 2420 2050 0 0 0.2 0.2 {}
