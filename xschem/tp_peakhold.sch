@@ -522,7 +522,7 @@ C {lab_pin.sym} 2360 1640 0 0 {name=l225 lab=ARMEDB}
 C {lab_pin.sym} 2400 1670 0 0 {name=l226 lab=VSS}
 C {lab_pin.sym} 2400 1640 0 0 {name=l227 lab=VSS}
 T {steering off until armed} 2420 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1880 0 0 {name=MST W=32 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 1880 0 0 {name=MST W=48 L=0.5 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -530,7 +530,7 @@ C {lab_pin.sym} 320 1850 0 0 {name=l228 lab=ST}
 C {lab_pin.sym} 280 1880 0 0 {name=l229 lab=STG}
 C {lab_pin.sym} 320 1910 0 0 {name=l230 lab=VSS}
 C {lab_pin.sym} 320 1880 0 0 {name=l231 lab=VSS}
-T {3.2x nl, 190 uA, sets the step} 340 1810 0 0 0.2 0.2 {}
+T {4.8x nl, 290 uA, sets the step} 340 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 1880 0 0 {name=MHT W=5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
