@@ -36,7 +36,7 @@ netlist by the specification. No figure comes from the model yet.
 | Wake-up from EN (ns) | ≤ 500 | 245 | 325 | 315 | 185 | 185 | extracted core | met |
 | Supply power at 100 MHz (mW) | ≤ 2 | 1.048 | | | | | extracted core | met |
 | Power-down current at 1.98 V, 85 °C (µA) | ≤ 2 | 0.108 (tt process) | 0.020 (ss process) | | 0.711 (ff process) | | extracted core | met |
-| Held peak against the true peak (%) | ≤ 10 | 11.1 | 15.1 | 12.6 | 5.0 | 8.5 | extracted core | pending |
+| Held peak against the true peak (%) | ≤ 10 | 1.6 low | 6.6 low | 4.4 high | 0.7 high | 4.3 low | extracted core | met |
 | Function: bad pulses in a burst from power-down | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
 | VCM and baselines against VDD/3 (mV, own row) | ≤ 20 | 7.3 | 9.1 | 8.8 | 11.0 | 7.3 | extracted core | met |
 | RS release after the trigger, mean + 3σ of 20 samples (ns, own row) | ≤ 8.5 | 7.71 | 8.33 | 8.43 | 8.08 | 6.94 | extracted core | met |
@@ -50,7 +50,7 @@ netlist by the specification. No figure comes from the model yet.
 | Reset pair on-resistance mismatch (%, own row) | ≤ 1 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
 | VCM buffer phase margin (°) | ≥ 60 | 85.2 | 86.9 | 86.9 | 84.6 | 83.0 | schematic | met |
 | Bias loop phase margin (°, own row) | ≥ 60 | 79.3 | 85.3 | 80.6 | 79.2 | 79.2 | schematic | met |
-| Peak-hold loop phase margin (°, own row) | ≥ 60 | 87.6 | 95.7 | 91.3 | 86.3 | 82.7 | schematic | met |
+| Peak-hold loop phase margin (°, own row) | ≥ 60 | 93.8 | 96.9 | 98.6 | 87.5 | 86.9 | schematic | met |
 | Jitter, estimate from .noise (ps, stretch) | ≤ 2 | 1.24 | 1.51 | 1.62 | 2.58 | 1.23 | tp_shaper schematic | missed, printed |
 
 Every figure above comes from `signoff run` on `signoff/tidypulse.toml` and
@@ -67,16 +67,21 @@ far below its limit at every corner because the two sides rest on VCM through eq
 clamps, so the release and the supply step are common mode, and the release timer's sigma
 is 0.03 ns to 0.06 ns at four corners. At ff_hot the release of the 20 samples falls in
 two groups, 6.8 ns to 7.0 ns and 7.4 ns to 7.6 ns, and the residual stays below 0.14 mV in
-both. The peak-hold detector reads low because the held value is still rising at the end
-of the 32-pulse burst with the larger and shorter pulse of the present shaper (see
-`doc/failures.md`).
+both.
+
+The held-peak and peak-hold phase-margin rows are those of the fourth detector, from
+`signoff sim` on `signoff/tidypulse.toml` one corner at a time, not from the full run
+above. The held peak is
+read in a self-test window that starts with TEST rising and a one-period PHCLR. The
+detector's zero (SEL 10) and crossed (SEL 01) modes hold about 120 mV after 32 triggers at
+tt and are still rising (see `doc/failures.md`).
 
 ## Operating notes
 
 - The trigger period is 10 ns. A trigger that arrives before the pair has released opens
   it at once, so that pulse starts from an unsettled baseline and is smaller.
 - OUTP and OUTN rest on VCM = VDD/3 between pulses, as do the shaper outputs PU and PD.
-- Test mode (TEST = 1) adds about 1.4 mA to the supply, which the power budget of mission
+- Test mode (TEST = 1) adds about 1.8 mA to the supply at tt, which the power budget of mission
   mode does not include.
 - Each output drives the gates of a Gilbert quad (two nfet_01v8 of 20 µm by 0.15 µm per
   output). A heavier load widens the pulse.
@@ -138,7 +143,7 @@ drawn cell, so its schematic carries no wire estimates.
 | tp_dcblock | MIM C of four 27 µm units from PU to OUTP and PD to OUTN, 0.7 kΩ res_high_po to VCM, the reset pair in one isolated p-well with its body on VCM, dummies on RSB and decoupling on VCM |
 | tp_vcmbuf | five-transistor OTA buffering VREF onto VCM, with VCM decoupling |
 | tp_tmux | three PMOS input pairs on OUTP/OUTN, OUTN/OUTP and VCM/VCM that select by their tails, and the ATP/ATN output mux |
-| tp_peakhold | one PMOS pair per wire against its own hold node, an NMOS lvt steering pair that moves the hold nodes while the input exceeds them, an arming latch, PHCLR, and followers of L = 2 µm driving ATP and ATN |
+| tp_peakhold | one PMOS pair per wire against its own hold node, an NMOS lvt steering pair that moves the hold nodes while the input exceeds them, an arming latch, and followers of L = 2 µm driving ATP and ATN; the hold capacitors are cleared while PHCLR is high and parked on VCM while TEST is low, and the clear is held about 25 ns after TEST rises while the bias settles |
 
 ### tp_core layout
 
@@ -174,7 +179,7 @@ the baseline just before that trigger, or it fails.
 | supplystep | the residual bench with a 3 mA load step on the 1 Ω feed 9.5 ns after a trigger |
 | function | a 100 MHz burst from power-down; bad pulses, common mode, RS close, release and on-time, CLAMP lag, envelope at the close, wrong-sign lobe |
 | power, powerdown, enedge | supply power in a burst, supply current with EN low, output excursions across EN edges |
-| peakhold, holdstb | the 32-pulse burst in test mode, and the peak-hold loop's phase margin |
+| peakhold, holdstb | a self-test window in test mode (TEST low for eight periods, then TEST and a one-period PHCLR, then 32 triggers), and the peak-hold loop's phase margin |
 | vcmstb, biasstb | phase margins of the VCM buffer and of the bias loop, through a Tian probe |
 | switch | the reset pair of the extracted core at its operating point |
 | jitter | output noise of each stage at its switching point over its slope, an estimate |
@@ -199,8 +204,9 @@ The crossings of the specification's ranges that the five corners do not reach a
 stays below 0.04 mV at every crossing. The reset timers of tp_swctl follow the passives
 while the pulse follows the transistors, so with low passives RS closes with up to 3.4% of
 the envelope left and the on-time falls to 2.6 ns, and with ff devices, 1.98 V, −20 °C and
-high passives RS releases 9.7 ns after the trigger. The peak-hold detector reads 14% to 33%
-low at three crossings. These cases are on the pending list.
+high passives RS releases 9.7 ns after the trigger. The third peak-hold detector read 14%
+to 33% low at three crossings, which `doc/crossings.md` still records. These cases are on
+the pending list.
 
 The limits are the specification's, locked in `signoff/tidypulse.limits.toml` and
 `signoff/tp_core.limits.toml` (copies of the locked files, never edited).

@@ -105,6 +105,26 @@ The third attempt is a new design: one PMOS pair per wire compares that wire wit
 | 2.8% to 4.3% of the envelope left as RS starts to close | the PU side decayed slowly after its peak, because the level-shifting mirror kept sourcing current while its gate discharged | a pfet in series with the mirror's output (MPUT), opened by an inverter on T as T falls, cuts the tail so that PU ends as fast as PD |
 | CLAMP closed 0.35 ns after RS at ss_cold on the branch that drew the shaper | the branch carried the earlier tp_swctl, before the CLAMP assist | merged with the tp_swctl that closes CLAMP from a copy of RS's driver |
 
+## Fourth cut: tp_peakhold
+
+The fourth attempt keeps the third design and mends it for the narrower pulse of the third-cut
+shaper and for the self-test sequencer's windows. Figures are from the whole circuit with tp_core
+extracted, run with `signoff sim` one corner at a time.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| held value 5.0% to 15.1% low, still rising after 32 pulses | the gain chain lags the pulse, and with 96 µA of steering current and a steering knee offset the loop charged too little once the error fell to the last 10% | knee offset removed and steering current raised to 290 µA (1.6% to 6.6% low, 0.7% and 4.4% high at the hot corners) |
+| held value 12% high at ss_hot and 5% high at ff_hot with 380 µA of steering current | the steps overran the chain's lag | 290 µA |
+| hold nodes at 1.79 V and 0.07 V while TEST was low (tt) | the clear was gated by TEST, so the hold nodes floated in mission mode | the clear is on while PHCLR is high or TEST is low, so the hold nodes park on VCM |
+| a one-period PHCLR left the hold nodes at 1.81 V and 0.48 V | W 0.5 µm, L 0.3 µm clear switches on the far side of the 500 Ω zero resistors | 3 µm switches at L 0.15 µm on the capacitors themselves and one across them |
+| bias ready 35 ns to 45 ns after TEST rose, and the input tails and the readout bias stayed weak for the whole run | PT parked at VDD was pulled down by 20 µA, and the tail and readout bias gates were passed through pfets whose source, PT, sits below 0.7 V, so they settled 0.15 V to 0.4 V above PT | 80 µA into a diode four times as wide, and an nfet half beside each pfet pass (PT within 7 ns) |
+| the readout lagged the hold nodes by 150 mV at the fourth pulse | the follower bias came through the same pfet pass | nfet half on that pass, followers biased at 30 µA (15 mV/ns into the 2 pF pads) |
+| both hold nodes rose by 55 mV just after the clear ended | the folded cascode and the tails came up after the clear and kicked the hold nodes through the pairs | the clear is held for about 25 ns after TEST rises (RDLY and CDLY) |
+| HOLDN rose while the detector was not armed | with the steering tail off, MS2 pulled its source up and MS1 conducted from it into HOLDN | XP is held low until the detector arms |
+| hold common mode ran up to 0.97 V after TEST rose and clipped the readout | the readout followers (96 µm² of gate each) kicked the hold nodes as the pads slewed, and MS3, with its drain on the mirror diode, copied more than MS1 | followers of 48 µm² at 30 µA, MS3 at half of MS1 |
+| readout 23 mV low with 100 µA follower bias at L 0.5 µm | channel-length modulation across the unequal drain voltages of the two bias sources | bias devices at L 1 µm and 30 µA (5 mV to 6 mV low) |
+| the zero (SEL 10) and crossed (SEL 01) modes hold about 120 mV after 32 triggers at tt and still rise by about 1 mV per trigger | the arming latch arms on the kick of the bias settling, and without the knee offset the steering integrates what it passes between pulses; half the knee offset lowered it by 8 mV only | not mended |
+
 ## Crossings
 
 These failures were found by `make crossings` and are not mended yet. They stay on the
