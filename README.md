@@ -74,7 +74,10 @@ The held-peak and peak-hold phase-margin rows are those of the fourth detector, 
 above. The held peak is
 read in a self-test window that starts with TEST rising and a one-period PHCLR. The
 detector's zero (SEL 10) and crossed (SEL 01) modes hold about 120 mV after 32 triggers at
-tt and are still rising (see `doc/failures.md`).
+tt and are still rising (see `doc/failures.md`). The hold capacitors now park on VCM while
+TEST is low, which adds about 2 pF to VCM's load, and the wake-up at ss_cold rose from
+325 ns to 355 ns in a `signoff sim` run of the pulse bench (the other corners were not
+rerun).
 
 ## Operating notes
 
@@ -205,8 +208,9 @@ stays below 0.04 mV at every crossing. The reset timers of tp_swctl follow the p
 while the pulse follows the transistors, so with low passives RS closes with up to 3.4% of
 the envelope left and the on-time falls to 2.6 ns, and with ff devices, 1.98 V, −20 °C and
 high passives RS releases 9.7 ns after the trigger. The third peak-hold detector read 14%
-to 33% low at three crossings, which `doc/crossings.md` still records. These cases are on
-the pending list.
+to 33% low at three crossings, which `doc/crossings.md` still records. The fourth, rerun
+alone at each crossing, reads 11.4% high with ff devices at 1.62 V, 85 °C and low
+passives and within 10% at the other five. These cases are on the pending list.
 
 The limits are the specification's, locked in `signoff/tidypulse.limits.toml` and
 `signoff/tp_core.limits.toml` (copies of the locked files, never edited).
