@@ -123,6 +123,7 @@ extracted, run with `signoff sim` one corner at a time.
 | HOLDN rose while the detector was not armed | with the steering tail off, MS2 pulled its source up and MS1 conducted from it into HOLDN | XP is held low until the detector arms |
 | hold common mode ran up to 0.97 V after TEST rose and clipped the readout | the readout followers (96 µm² of gate each) kicked the hold nodes as the pads slewed, and MS3, with its drain on the mirror diode, copied more than MS1 | followers of 48 µm² at 30 µA, MS3 at half of MS1 |
 | readout 23 mV low with 100 µA follower bias at L 0.5 µm | channel-length modulation across the unequal drain voltages of the two bias sources | bias devices at L 1 µm and 30 µA (5 mV to 6 mV low) |
+| held value 11.4% high with ff devices at 1.62 V, 85 C and low passives (a crossing) | the steering current follows NB, which is highest with low passives, and its idle current grows hot | not mended: the full knee offset brought it to 8.7% but ss_cold to 8.6% low, so the corners kept the margin |
 | the zero (SEL 10) and crossed (SEL 01) modes hold about 120 mV after 32 triggers at tt and still rise by about 1 mV per trigger | the arming latch arms on the kick of the bias settling, and without the knee offset the steering integrates what it passes between pulses; half the knee offset lowered it by 8 mV only | not mended |
 
 ## Crossings
