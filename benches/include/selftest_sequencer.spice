@@ -1,0 +1,19 @@
+* tp_selftest in Icarus through d_cosim, clocked from the TRIG pin
+* drives the fixture's testbit, sel1bit, sel0bit, rstenbit and phclrbit, and the bench's
+* strobebit and donebit; needs tp_selftest.vvp in the run folder
+
+* reset released after the operating point, before the first trigger
+vrstn rstnbit 0 pwl(0 0 2n 0 2.1n 1)
+
+atrigin [trig] [dtrig] tripmid
+arstin [rstnbit] [drstn] tripbit
+.model tripmid adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model tripbit adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
+
+aseq [dtrig drstn] [dtest dsel1 dsel0 drsten dphclr dstrobe ddone] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["tp_selftest.vvp"] delay=10p
+
+* bit levels with 100 ps edges, scaled to VDD and fed through 500 ohm by the fixture
+apins [dtest dsel1 dsel0 drsten dphclr dstrobe ddone]
++ [testbit sel1bit sel0bit rstenbit phclrbit strobebit donebit] edges
+.model edges dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
