@@ -49,7 +49,11 @@ vphclr phclrbit 0 dc 0
 .end
 """
 
-PINS = "v(trig) v(outp) v(outn) v(atp) v(atn) v(xdut.vcm) v(test) v(sel1) v(sel0) v(rsten) v(phclr) v(strobebit) v(donebit) v(xdut.holdp) v(xdut.holdn)"
+PEAKS = ("positive", "negative", "negative_open")
+
+PINS = " ".join(f"v({node})" for node in (
+    "trig", "outp", "outn", "atp", "atn", "xdut.vcm", "test", "sel1", "sel0", "rsten", "phclr",
+    "strobebit", "donebit", "xdut.holdp", "xdut.holdn"))
 
 SEQUENCE = """tidypulse self-test through the sequencer, code {code}
 """ + FIXTURE + """.include benches/include/selftest_sequencer.spice
@@ -80,7 +84,7 @@ def verdicts(held, true, vcm):
         "zero": abs(held["zero"]) <= PEAK_TOLERANCE * true["positive"],
         "dc": abs(held["dc"] - vcm) <= CM_TOLERANCE,
     }
-    for name in ("positive", "negative", "negative_open"):
+    for name in PEAKS:
         inside[name] = abs(held[name] - true[name]) <= PEAK_TOLERANCE * true[name]
     return {name: inside[name] for name, *_ in PLAN}
 
@@ -154,7 +158,7 @@ def main():
 
 
 def evaluate(folder):
-    time, diff, triggers, waves = load_run(folder / "selftest.txt")
+    time, diff, _, waves = load_run(folder / "selftest.txt")
     vdd = float(os.environ["SIGNOFF_VDD"])
     held_wave = waves["v(atp)"] - waves["v(atn)"]
 
@@ -163,7 +167,7 @@ def evaluate(folder):
     if np.max(waves["v(donebit)"]) < 0.5 or np.any(clears > strobes):
         fail("the sequencer did not clear, strobe and finish in order")
 
-    held, true, vcm = {}, {}, {}
+    held, true = {}, {}
     for (name, *levels), clear, strobe in zip(PLAN, clears, strobes):
         end = strobe - READ_SPAN
         pins = [value_before(time, waves[f"v({pin})"], end, READ_SPAN) > vdd / 2
@@ -171,18 +175,20 @@ def evaluate(folder):
         if pins != [bool(level) for level in levels]:
             fail(f"window {name}: TEST, SEL1, SEL0, RSTEN read {pins} at the strobe")
         held[name] = value_before(time, held_wave, end, READ_SPAN)
-        vcm[name] = value_before(time, waves["v(xdut.vcm)"], end, READ_SPAN)
-        span = (time >= clear) & (time <= end)
-        true[name] = float(np.max(-diff[span] if name.startswith("negative") else diff[span]))
+        if name in PEAKS:
+            span = (time >= clear) & (time <= end)
+            true[name] = float(np.max(-diff[span] if name.startswith("negative") else diff[span]))
+        if name == "dc":
+            vcm = value_before(time, waves["v(xdut.vcm)"], end, READ_SPAN)
 
-    inside = verdicts(held, true, vcm["dc"])
+    inside = verdicts(held, true, vcm)
 
     for name, *_ in PLAN:
         figure(f"held_{name}_mv", held[name] * 1e3)
-        if name in ("positive", "negative", "negative_open"):
+        if name in PEAKS:
             figure(f"true_{name}_mv", true[name] * 1e3)
             figure(f"error_{name}_pct", (held[name] - true[name]) / true[name] * 100)
-    figure("vcm_mv", vcm["dc"] * 1e3)
+    figure("vcm_mv", vcm * 1e3)
     figure("errors", sum(not ok for ok in inside.values()))
     for name, *_ in PLAN:
         if not inside[name]:

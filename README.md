@@ -175,6 +175,7 @@ the baseline just before that trigger, or it fails.
 | function | a 100 MHz burst from power-down; bad pulses, common mode, RS close, release and on-time, CLAMP lag, envelope at the close, wrong-sign lobe |
 | power, powerdown, enedge | supply power in a burst, supply current with EN low, output excursions across EN edges |
 | peakhold, holdstb | the 32-pulse burst in test mode, and the peak-hold loop's phase margin |
+| selftest | tp_selftest in Icarus through d_cosim steps the circuit through its five windows of 32 triggers; the held value of each window against a range taken from the same run |
 | vcmstb, biasstb | phase margins of the VCM buffer and of the bias loop, through a Tian probe |
 | switch | the reset pair of the extracted core at its operating point |
 | jitter | output noise of each stage at its switching point over its slope, an estimate |
