@@ -96,28 +96,29 @@ outputs change, after its output events, and the runs below stepped back at most
 
 Held values (ATP − ATN) and true peaks in mV, from `signoff sim signoff/tidypulse.toml
 selftest --corner CORNER`, with tp_core extracted and the other blocks from their
-schematics. The sequence takes about 6 minutes per corner. The other corners have not
-been run yet.
+schematics. The sequence takes 5.4 to 6.9 minutes per corner.
 
-| Window | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| width code | 3 | 1 | 3 |
-| zero, held (range ±10% of the positive peak) | 81.6 | 103.8 | 464.1 |
-| positive, held / true | 13.7 / 441.3 | 76.3 / 354.9 | 824.7 / 532.7 |
-| negative with RSTEN 1, held / true | 110.5 / 42.0 | 52.3 / 26.8 | 556.8 / 60.6 |
-| negative with RSTEN 0, held / true | 543.7 / 41.2 | 30.9 / 37.0 | 131.7 / 43.1 |
-| DC check, held / VCM | 594.9 / 593.1 | 534.0 / 530.7 | 652.3 / 650.5 |
-| errors | 4 | 4 | 4 |
+| Window | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| width code | 3 | 1 | 1 | 3 | 5 |
+| zero, held (range ±10% of the positive peak) | 81.6 | 103.8 | 290.7 | 464.1 | 4.1 |
+| positive, held / true | 13.7 / 441.3 | 76.3 / 354.9 | 250.8 / 347.8 | 824.7 / 532.7 | 139.7 / 545.9 |
+| negative with RSTEN 1, held / true | 110.5 / 42.0 | 52.3 / 26.8 | 245.9 / 25.9 | 556.8 / 60.6 | 254.6 / 65.9 |
+| negative with RSTEN 0, held / true | 543.7 / 41.2 | 30.9 / 37.0 | 464.0 / 30.0 | 131.7 / 43.1 | 232.1 / 52.9 |
+| DC check, held / VCM | 594.9 / 593.1 | 534.0 / 530.7 | 535.0 / 532.7 | 652.3 / 650.5 | 654.2 / 656.1 |
+| errors | 4 | 4 | 4 | 4 | 3 |
 
-Only the DC check, which bypasses the detector, is in range. The detector fails under the
-sequencer for these reasons, seen on its hold nodes in the same runs:
+The DC check, which bypasses the detector, is in range at every corner. The zero at
+ff_cold is in range only because both readout followers sit near 1.0 V while HOLDP is at
+1.94 V and HOLDN at 0.85 V. Every other window is out of range, and the detector fails
+under the sequencer for these reasons, seen on its hold nodes in the same runs:
 
 - While TEST is 0 the hold nodes are not parked, because the clear switches conduct only
-  when TEST and PHCLR are both 1. The operating point leaves HOLDP at 1.78 V and HOLDN at
-  0.08 V at tt (1.45 V and 0.04 V at ss_cold, 1.98 V and 0.15 V at ff_hot), against VCM
-  of about 0.6 V. As TEST rises, HOLDP is kicked to 1.98 V at tt.
+  when TEST and PHCLR are both 1. The operating point leaves HOLDP at 1.45 V to 1.98 V
+  and HOLDN at 0.04 V to 0.15 V over the five corners (1.78 V and 0.08 V at tt), against
+  VCM of about 0.6 V. As TEST rises, HOLDP is kicked to 1.98 V at tt.
 - PHCLR lasts one trigger period, and the clear switches (nfet, W 0.5 µm, L 0.3 µm, to
-  VCM) move HOLDP by only 0.1 V to 0.5 V in that time (about 0.26 V at tt, 0.11 V at
+  VCM) move HOLDP by only 0.11 V to 0.52 V in that time (about 0.26 V at tt, 0.11 V at
   ss_cold). HOLDP stays between 1.28 V and 1.89 V at tt through windows 0 to 3, above
   any input, and in a rerun of the tt deck to 1000 ns with the arming latch saved, the
   latch never set in windows 0 to 2, so the steering never ran.
