@@ -1,6 +1,6 @@
-* tp_selftest in Icarus through d_cosim, clocked from the TRIG pin
-* drives the fixture's testbit, sel1bit, sel0bit, rstenbit and phclrbit, and the bench's
-* strobebit and donebit; needs tp_selftest.vvp in the run folder
+* tp_selftest through d_cosim
+* the bench compiles tp_selftest.vvp into its run folder, where ngspice runs, because
+* d_cosim finds it by a path relative to the working folder
 
 * reset released after the operating point, before the first trigger
 vrstn rstnbit 0 pwl(0 0 2n 0 2.1n 1)

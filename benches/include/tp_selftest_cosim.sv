@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// one input and one output vector, so that d_cosim maps the bits in a fixed order
+// d_cosim sees one input and one output vector, so the bit order is fixed here
 module tp_selftest_cosim (
   input  logic [1:0] pins_in,
   output logic [6:0] pins_out
