@@ -125,8 +125,9 @@ pending list.
 | KLayout DRC of the flow took four threads | the stock deck sets `threads(4)` | the flow bench runs a copy of the deck with one thread |
 | the sequencer's outputs reached the pins 1 ns after each trigger in the d_cosim bench | the d_cosim model, like the XSPICE bridges, defaults to 1 ns of delay | delays of 10 ps on the model and on the bridges |
 | a second transient in one ngspice process found no sequencer ports | d_cosim loses its Icarus ports after the first analysis | the width search runs in a deck of its own, and the sequence deck runs one transient |
-| "time reversal" errors from the Icarus shim just after the trigger edges that change the outputs | the shim cannot step back when ngspice rejects a time point after the sequencer has advanced | accepted up to 20 ps and printed as `reversal_ps` (at most 9.2 ps over the five corners), any other error fails |
-| four windows of five out of range at tt, ss_cold, ss_hot and ff_hot and three at ff_cold (zero 82 mV, positive 13.7 mV against 441 mV at tt) | tp_peakhold under the sequencer: hold nodes not parked while TEST is 0, a one-period PHCLR too weak to clear them, a bias that settles in about 40 ns after TEST rises and a readout that slews about 1 mV/ns (see the self-test document, "Testbench against the whole circuit") | not fixed in tp_peakhold yet; the row stays on the pending list |
+| "time reversal" errors from the Icarus shim just after the trigger edges that change the outputs | the shim cannot step back when ngspice rejects a time point after the sequencer has advanced | accepted up to 20 ps and printed as `reversal_ps` (at most 9.2 ps in every run so far), any other error fails |
+| four windows of five out of range at tt, ss_cold, ss_hot and ff_hot and three at ff_cold (zero 82 mV, positive 13.7 mV against 441 mV at tt) | tp_peakhold under the sequencer: the clear switches conducted only with TEST and PHCLR both high, so the operating point left HOLDP at 1.45 V to 1.98 V and HOLDN near VSS; a one-period PHCLR moved HOLDP by only 0.11 V to 0.52 V, so the arming latch never set; its bias took about 40 ns to settle after TEST rose; and the readout slewed about 1 mV/ns into the 2 pF pad | tp_peakhold parks its hold nodes on VCM while TEST is low, clears them within one period and reads out faster; the positive window then holds within 7.4% at every corner |
+| zero and negative windows 60 mV to 130 mV high with the parked detector (two or three errors per corner) | the held difference rises after each clear with both inputs on VCM, and the outputs' common mode moves at each pulse, so each wire strays further from VCM than the difference does | not fixed; the row stays on the pending list |
 | the negative peak with the reset pair off was expected to exceed the one with it on | with RSTEN at 0 the baseline settles 36 mV below VCM and the pulse falls to about 230 mV, so the largest OUTN − OUTP is 41 mV against 42 mV with RSTEN at 1 (tt) | each negative window is judged against its own true peak |
 
 ## Benches

@@ -90,46 +90,43 @@ The Icarus shim in ngspice cannot step back when ngspice rejects a time point af
 sequencer has advanced, and it prints an error each time. The bench accepts these steps
 up to 20 ps, a fifth of the bridges' edges, prints the largest as `reversal_ps`, and fails
 on any other error. They come just after the trigger edges on which the sequencer's
-outputs change, after its output events, and the runs below stepped back at most 9.2 ps.
+outputs change, after its output events, and the runs below stepped back at most 8.6 ps.
 
 ### Results
 
 Held values (ATP − ATN) and true peaks in mV, from `signoff sim signoff/tidypulse.toml
 selftest --corner CORNER`, with tp_core extracted and the other blocks from their
-schematics. The sequence takes 5.4 to 6.9 minutes per corner.
+schematics, and tp_peakhold parked on VCM while TEST is low. The sequence takes 5.9 to
+7.3 minutes per corner.
 
 | Window | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | width code | 3 | 1 | 1 | 3 | 5 |
-| zero, held (range ±10% of the positive peak) | 81.6 | 103.8 | 290.7 | 464.1 | 4.1 |
-| positive, held / true | 13.7 / 441.3 | 76.3 / 354.9 | 250.8 / 347.8 | 824.7 / 532.7 | 139.7 / 545.9 |
-| negative with RSTEN 1, held / true | 110.5 / 42.0 | 52.3 / 26.8 | 245.9 / 25.9 | 556.8 / 60.6 | 254.6 / 65.9 |
-| negative with RSTEN 0, held / true | 543.7 / 41.2 | 30.9 / 37.0 | 464.0 / 30.0 | 131.7 / 43.1 | 232.1 / 52.9 |
-| DC check, held / VCM | 594.9 / 593.1 | 534.0 / 530.7 | 535.0 / 532.7 | 652.3 / 650.5 | 654.2 / 656.1 |
-| errors | 4 | 4 | 4 | 4 | 3 |
+| zero, held | 103.1 | 69.1 | −9.3 | −3.0 | 79.7 |
+| zero, range (±10% of the positive peak) | 42.9 | 35.5 | 34.2 | 51.2 | 52.8 |
+| positive, held / true | 414.2 / 429.1 | 328.3 / 354.7 | 338.0 / 342.3 | 500.7 / 512.0 | 500.7 / 527.6 |
+| negative with RSTEN 1, held / true | 97.5 / 41.2 | 71.9 / 26.5 | 142.6 / 25.7 | 146.9 / 59.2 | 77.9 / 64.5 |
+| negative with RSTEN 0, held / true | 121.9 / 41.2 | 88.5 / 36.9 | 152.5 / 30.0 | 173.6 / 43.1 | 114.5 / 52.8 |
+| DC check, held / VCM | 594.9 / 593.2 | 534.0 / 530.7 | 535.2 / 532.9 | 652.4 / 648.8 | 654.1 / 656.0 |
+| errors | 3 | 3 | 2 | 2 | 3 |
 
-The DC check, which bypasses the detector, is in range at every corner. The zero at
-ff_cold is in range only because both readout followers sit near 1.0 V while HOLDP is at
-1.94 V and HOLDN at 0.85 V. Every other window is out of range, and the detector fails
-under the sequencer for these reasons, seen on its hold nodes in the same runs:
+The positive peak is held within 1.2% to 7.4% and the DC check within 3.6 mV at every
+corner. The two negative windows read 72 mV to 174 mV against true peaks of 26 mV to
+65 mV, and the zero reads 69 mV to 103 mV at tt, ss_cold and ff_cold. These are the
+observations on the hold nodes in the same runs:
 
-- While TEST is 0 the hold nodes are not parked, because the clear switches conduct only
-  when TEST and PHCLR are both 1. The operating point leaves HOLDP at 1.45 V to 1.98 V
-  and HOLDN at 0.04 V to 0.15 V over the five corners (1.78 V and 0.08 V at tt), against
-  VCM of about 0.6 V. As TEST rises, HOLDP is kicked to 1.98 V at tt.
-- PHCLR lasts one trigger period, and the clear switches (nfet, W 0.5 µm, L 0.3 µm, to
-  VCM) move HOLDP by only 0.11 V to 0.52 V in that time (about 0.26 V at tt, 0.11 V at
-  ss_cold). HOLDP stays between 1.28 V and 1.89 V at tt through windows 0 to 3, above
-  any input, and in a rerun of the tt deck to 1000 ns with the arming latch saved, the
-  latch never set in windows 0 to 2, so the steering never ran.
-- The bias PT takes about 40 ns to settle after TEST rises (1.80 V to 0.71 V at 40 ns, tt),
-  longer than the first PHCLR, and PT jumps by about 0.4 V at every rise of PHCLR and
-  settles within 10 ns.
-- With the steering off, both hold nodes creep up by 0.07 V to 0.25 V in each window (tt), and
-  at ff_hot HOLDP climbs from 1.64 V to 2.22 V during the zero window.
-- The readout slews about 1 mV/ns into the 2 pF pad load (ATP from 1.01 V to 1.33 V
-  between 640 ns and 960 ns at tt), so after a change of window it needs longer than the
-  320 ns of a window to follow its hold node.
+- In the zero window at tt, ss_cold and ff_cold the held difference reaches 43 mV to
+  57 mV within 45 ns of the end of the clear and keeps rising to the strobe (tt: 57 mV at
+  60 ns, 87 mV at 145 ns, 105 mV at the strobe), although both detector inputs are VCM.
+  At ss_hot and ff_hot it stays near zero.
+- In the two negative windows it reaches 47 mV to 119 mV within 45 ns of the end of the
+  clear.
+- The outputs' common mode moves at each pulse. At tt OUTN rises up to 80 mV above VCM
+  and OUTP falls up to 27 mV below it, so each wire on its own strays from VCM by more
+  than the largest OUTN − OUTP (41 mV). Taken wire by wire, the excursions add up to
+  106 mV to 127 mV in the negative window with RSTEN at 1, the same order as the held
+  values there.
+- The readout reads 0 mV to 7.2 mV below its hold nodes at the strobes.
 
-A detector that parks its hold nodes on VCM while TEST is 0, clears them within one period
-from either rail, and whose readout settles within a window would be needed for this row.
+With the earlier detector, whose hold nodes were not parked while TEST was 0, four windows
+were out of range at four corners (see Design failures, tp_selftest).
