@@ -43,3 +43,90 @@ The block goes through the stock OpenROAD flow on sky130hd (`make flow`, `flow/`
 slow (ss, −40 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners with a 5% derate
 and a 10 ns clock on TRIG. It holds 16 flip-flops in 862 µm² of cells on a 60 µm by 60 µm
 die (`doc/tp_selftest_routed.png`).
+
+## Testbench against the whole circuit
+
+The `selftest` bench of `signoff/tidypulse.toml` (`tidypulse/selftest_bench.py`) runs
+tp_selftest in Icarus inside ngspice through the d_cosim model, against the whole circuit
+with tp_core extracted and every other block from its schematic. The bench compiles
+`rtl/tp_selftest.sv` with `benches/include/tp_selftest_cosim.sv`, a wrapper with one
+input vector and one output vector, into its run folder. The d_cosim instance and its
+bridges are in `benches/include/selftest_sequencer.spice`.
+
+| Signal | Source |
+|---|---|
+| TRIG | 100 MHz from 5 ns, 100 ps edges through 50 Ω, as in every bench |
+| sequencer clock | the TRIG pin through an ADC bridge with its threshold at VDD/2 |
+| RST_N | low until 2 ns, then high |
+| TEST, SEL1, SEL0, RSTEN, PHCLR | sequencer outputs through DAC bridges with 100 ps edges, scaled to VDD and fed through 500 Ω |
+| W2, W1, W0 | the code found by the width search at the corner |
+| EN | high from the operating point |
+
+The bridges and the d_cosim model are given delays of 10 ps, because XSPICE defaults to
+1 ns. d_cosim loses its Icarus ports in a second analysis, so the width code is searched
+first in a deck of its own, and the sequence then runs as one transient of 1606 ns, to the
+trigger that ends the fifth window.
+
+At each falling edge of STROBE the bench checks TEST, SEL1, SEL0 and RSTEN at the pins
+against the window table above, and reads ATP − ATN as its mean over the 1 ns that ends
+1 ns before the edge. The true peaks come from OUTP − OUTN of the same run, between the fall
+of PHCLR and the read. The figure `errors` counts the windows whose held value lies outside
+its range:
+
+| Window | Range of the held value |
+|---|---|
+| zero | within 10% of the true positive peak of the same run |
+| positive | within 10% of the largest OUTP − OUTN |
+| negative, reset pair on | within 10% of the largest OUTN − OUTP |
+| negative, reset pair off | within 10% of the largest OUTN − OUTP |
+| DC check | within 20 mV of VCM at the read |
+
+The two negative peaks are not compared with each other. With RSTEN at 0 the outputs settle
+about 36 mV below VCM and the pulse falls to about 230 mV (tt), so the largest OUTN − OUTP
+is the shifted baseline (41 mV), about the same as the undershoot after each pulse with
+RSTEN at 1 (42 mV).
+
+The Icarus shim in ngspice cannot step back when ngspice rejects a time point after the
+sequencer has advanced, and it prints an error each time. The bench accepts these steps
+up to 20 ps, a fifth of the bridges' edges, prints the largest as `reversal_ps`, and fails
+on any other error. They come just after the trigger edges on which the sequencer's
+outputs change, after its output events, and the runs below stepped back at most 8.6 ps.
+
+### Results
+
+Held values (ATP − ATN) and true peaks in mV, from `signoff sim signoff/tidypulse.toml
+selftest --corner CORNER`, with tp_core extracted and the other blocks from their
+schematics, and tp_peakhold parked on VCM while TEST is low. The sequence takes 5.9 to
+7.3 minutes per corner.
+
+| Window | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| width code | 3 | 1 | 1 | 3 | 5 |
+| zero, held | 103.1 | 69.1 | −9.3 | −3.0 | 79.7 |
+| zero, range (±10% of the positive peak) | 42.9 | 35.5 | 34.2 | 51.2 | 52.8 |
+| positive, held / true | 414.2 / 429.1 | 328.3 / 354.7 | 338.0 / 342.3 | 500.7 / 512.0 | 500.7 / 527.6 |
+| negative with RSTEN 1, held / true | 97.5 / 41.2 | 71.9 / 26.5 | 142.6 / 25.7 | 146.9 / 59.2 | 77.9 / 64.5 |
+| negative with RSTEN 0, held / true | 121.9 / 41.2 | 88.5 / 36.9 | 152.5 / 30.0 | 173.6 / 43.1 | 114.5 / 52.8 |
+| DC check, held / VCM | 594.9 / 593.2 | 534.0 / 530.7 | 535.2 / 532.9 | 652.4 / 648.8 | 654.1 / 656.0 |
+| errors | 3 | 3 | 2 | 2 | 3 |
+
+The positive peak is held within 1.2% to 7.4% and the DC check within 3.6 mV at every
+corner. The two negative windows read 72 mV to 174 mV against true peaks of 26 mV to
+65 mV, and the zero reads 69 mV to 103 mV at tt, ss_cold and ff_cold. These are the
+observations on the hold nodes in the same runs:
+
+- In the zero window at tt, ss_cold and ff_cold the held difference reaches 43 mV to
+  57 mV within 45 ns of the end of the clear and keeps rising to the strobe (tt: 57 mV at
+  60 ns, 87 mV at 145 ns, 105 mV at the strobe), although both detector inputs are VCM.
+  At ss_hot and ff_hot it stays near zero.
+- In the two negative windows it reaches 47 mV to 119 mV within 45 ns of the end of the
+  clear.
+- The outputs' common mode moves at each pulse. At tt OUTN rises up to 80 mV above VCM
+  and OUTP falls up to 27 mV below it, so each wire on its own strays from VCM by more
+  than the largest OUTN − OUTP (41 mV). Taken wire by wire, the excursions add up to
+  106 mV to 127 mV in the negative window with RSTEN at 1, the same order as the held
+  values there.
+- The readout reads 0 mV to 7.2 mV below its hold nodes at the strobes.
+
+With the earlier detector, whose hold nodes were not parked while TEST was 0, four windows
+were out of range at four corners (see Design failures, tp_selftest).
