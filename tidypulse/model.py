@@ -10,7 +10,6 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.optimize import fsolve
 
 FWHM_PER_SIGMA = 2.0 * np.sqrt(2.0 * np.log(2.0))
 
@@ -229,12 +228,21 @@ def period_map(shaper, filt, period, state, **options):
     return side_run(shaper, filt, period, 1, start=state, **options)[3]
 
 
-def steady_state(shaper, filt, period, **options):
-    """Periodic steady state of one side: the state at the trigger that one period returns to."""
-    guess = side_run(shaper, filt, period, 4, **options)[3]
-    solution, info, flag, message = fsolve(
-        lambda state: period_map(shaper, filt, period, state, **options) - state, guess,
-        full_output=True, xtol=1e-7)
-    if flag != 1:
-        raise RuntimeError(f"no periodic steady state: {message}")
-    return solution
+def steady_state(shaper, filt, period, tolerance=1e-6, **options):
+    """Periodic steady state of one side: the state at the trigger that one period returns to.
+
+    Each step sums the geometric series of the period map linearised about the last state.
+    """
+    state = side_run(shaper, filt, period, 4, **options)[3]
+    for _ in range(30):
+        forced = period_map(shaper, filt, period, state, **options)
+        columns = []
+        for unit in np.eye(len(state)) * 1e-4:
+            columns.append((period_map(shaper, filt, period, state + unit, **options) - forced) / 1e-4)
+        transition = np.array(columns).T
+        update = periodic_state(transition, forced - transition @ state)
+        if np.max(np.abs(update - state)) < tolerance:
+            return update
+        # steps are limited, because the map bends where the shaper runs out of headroom
+        state = state + np.clip(update - state, -0.1, 0.1)
+    raise RuntimeError("no periodic steady state within 30 steps")

@@ -20,7 +20,7 @@ from tidypulse.waveform import read_wrdata
 PERIOD = 10e-9
 FIRST = 5e-9
 TRIGGERS = 8
-LEVELS = np.round(np.arange(-0.6, 1.2001, 0.1), 3)
+LEVELS = np.round(np.arange(-0.6, 1.3501, 0.15), 3)
 RELEASE_PROBE = 9e-9
 
 CIRCUIT = """tidypulse whole circuit for the model, reset pair {mode}
@@ -51,11 +51,14 @@ wrdata {name}.txt v(trig) v(outp) v(outn)
 """
 
 # the pulse path at the code: the trigger generator and switch control drive the drawn core with
-# its T held low, so that its outputs show the release alone; shaper copies with their outputs
-# held at VCM plus a level give the shaper's current against its output level
+# its T held low, so that its outputs show the release alone; copies of the drawn core with the
+# shaper outputs held at VCM plus a level give the shaper's current against its output level.
+# The copies take T, NB and PB through ideal followers of the pulse path's own, because the
+# pulse kicks the bias lines by about 100 mV and a copy must see them as the core does.
 PULSE = """tidypulse model block run: pulse path and release at code {code}
 .include {header}
 .include {netlist}
+.include probe.spice
 .include benches/include/loads.spice
 .option reltol=1e-4
 
@@ -91,6 +94,8 @@ cwrs rs 0 25f
 cwrsb rsb 0 25f
 cwclamp clamp 0 15f
 cwclampb clampb 0 15f
+cwnb nb 0 40f
+cwpb pb 0 40f
 cwvcm vcm 0 60f
 cwoutp outp 0 30f
 cwoutn outn 0 30f
@@ -112,11 +117,12 @@ wrdata pulse.txt v(trig) v(t) v(rs) v(clamp) v(outp) v(outn) v(vcm) {currents}
 .end
 """
 
-COPY = """xbias{k} en nb{k} pb{k} vref{k} ref{k} ref{k} vdd{k} 0 tp_bias
-rsupply{k} vsrc vdd{k} 1
+COPY = """rsupply{k} vsrc vdd{k} 1
 et{k} t{k} 0 t 0 1
+enb{k} nb{k} 0 nb 0 1
+epb{k} pb{k} 0 pb 0 1
 evcm{k} vcm{k} 0 vcm 0 1
-xshaper{k} t{k} 0 vdd{k} en nb{k} pb{k} vcm{k} pu{k} pd{k} vdd{k} 0 tp_shaper
+xcore{k} t{k} 0 vdd{k} 0 vdd{k} en nb{k} pb{k} vcm{k} outp{k} outn{k} vdd{k} 0 pu{k} pd{k} tp_core_probe
 vpu{k} pu{k} pu_ref dc {level}
 vpd{k} pd{k} pu_ref dc {level}"""
 
@@ -217,8 +223,36 @@ def crossing(time, wave, level, rising, after):
     return float(found[0])
 
 
+def probe_core(folder):
+    """The drawn core's netlist with its shaper outputs PU and PD brought out as ports."""
+    lines, inside = [], False
+    for line in open(os.environ["SIGNOFF_NETLIST"]).read().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "tp_core":
+            inside = True
+            line = line.replace(words[1], "tp_core_probe", 1)
+            lines.append(line)
+            continue
+        if inside:
+            if words and words[0].lower() == ".ends":
+                # the header may run on over continuation lines, so the ports go on one of their own
+                header = next(index for index, text in enumerate(lines)
+                              if text.split()[:1] and text.split()[0].lower() == ".subckt")
+                end = header + 1
+                while end < len(lines) and lines[end].startswith("+"):
+                    end += 1
+                lines.insert(end, "+ PU PD")
+                lines.append(".ends tp_core_probe")
+                break
+            lines.append(line)
+    if not lines or not lines[-1].startswith(".ends"):
+        fail("no tp_core subcircuit in the netlist")
+    (folder / "probe.spice").write_text("\n".join(lines) + "\n")
+
+
 def pulse_path(folder, code):
     """Shaper current table, switch timing and the release's output step, from the pulse path."""
+    probe_core(folder)
     w2, w1, w0 = bits(code)
     vdd = supply()
     copies = "\n".join(COPY.format(k=k, level=level) for k, level in enumerate(LEVELS))
