@@ -12,8 +12,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from tidypulse import model
-from tidypulse.bench import (PEAK_ROW, command_bench, edges, fail, figure, load_run, main_guard,
-                             run_deck)
+from tidypulse.bench import (PEAK_ROW, ROOT, command_bench, edges, fail, figure, load_run,
+                             main_guard, run_deck)
 from tidypulse.measure import find_pulses, residual, trigger_times
 from tidypulse.waveform import read_wrdata
 
@@ -332,6 +332,31 @@ def fit_filter(folder):
     return model.Filter(r, c, c_out, c_pu, g_rest, r_clamp, r_on), worst
 
 
+STAGES = (("noise_buffer", "slope_buffer"), ("noise_reset", "slope_reset"), ("noise_pu", "slope_pu"),
+          ("noise_pd", "slope_pd"), ("noise_dcblock", "slope_diff"))
+
+
+def stage_noise(folder):
+    """Output noise and slope of each stage, from the stages of the jitter bench's deck."""
+    lines = (ROOT / "benches" / "jitter.sp").read_text().splitlines()[1:]
+    names = [name for pair in STAGES for name in pair]
+    echoes = [f'echo "{name} = ${name}"' for name in names]
+    end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
+    deck = "\n".join(["tidypulse model block run: stage noise", f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[:end] + echoes + lines[end:])
+    run_deck(folder, "noise", deck + "\n")
+    text = (folder / "noise.log").read_text()
+    values = {}
+    for name in names + ["jitter_ramp_ps"]:
+        found = re.findall(rf"^{name} = (\S+)", text, re.M)
+        if len(found) != 1:
+            fail(f"noise: {name} was not printed once, see noise.log")
+        values[name] = float(found[0])
+    noises = [values[noise] for noise, _ in STAGES] + [values["jitter_ramp_ps"] * 1e-12]
+    slopes = [values[slope] for _, slope in STAGES] + [1.0]
+    return noises, slopes
+
+
 def model_burst(tables, filt, timing, charges, reset):
     """OUTP - OUTN of the model over the circuit's burst, with the triggers at the same times."""
     outputs = {}
@@ -352,6 +377,7 @@ def main():
     # block runs
     tables, timing, steps, slope, t_top = pulse_path(folder, code)
     filt, fit_error = fit_filter(folder)
+    noises, slopes = stage_noise(folder)
 
     # release charge of each side that leaves the block run's step at the window's start
     charges = {}
@@ -402,6 +428,7 @@ def main():
     figure("amplitude_mv", peak * 1e3)
     figure("amplitude_ir_mv", model.amplitude(current_p + current_n, filt.r) * 1e3)
     figure("width_ns", width * 1e9)
+    figure("jitter_ps", model.jitter(noises, slopes) * 1e12)
     figure("ramp_slope_v_per_ns", slope * 1e-9)
     figure("ramp_time_ns", t_top / slope * 1e9)
     figure("filter_r_ohm", filt.r)

@@ -124,6 +124,16 @@ pending list.
 | testbench rejected by Icarus 12 | it rejects whole-array assignment and `return` from a task | elements assigned one by one, and the STROBE test moved to the caller |
 | KLayout DRC of the flow took four threads | the stock deck sets `threads(4)` | the flow bench runs a copy of the deck with one thread |
 
+## Model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| a first-order high pass of R·C (about 5 ns) put the residual with RSTEN at 0 near 20 mV in steady state, against 36 mV and still rising after 300 ns in the whole circuit at tt | with the clamps open the shaper outputs rest on W = 0.42 µm, L = 1 µm devices of about 18 kΩ, so they are no stiff source and each pulse leaves its charge on C | each side modelled as two nodes with the shaper's current tabulated on time and output level, and the comparison made on the residual bench's 8-trigger burst |
+| model pulse 0.15 ns early and 6% narrower than the circuit's | T in the block run drove one schematic shaper and rose faster than in the whole circuit | T loaded by a drawn core and the top level's wire estimates (T then falls within 10 ps of the whole circuit's) |
+| residual with RSTEN at 0 2.8 mV low at tt with the current of schematic shapers | the drawn core's shaper gives a different pulse and rest current from its schematic | copies of the drawn core with PU and PD brought out as ports and held |
+| those copies gave 15% more charge than the core in the whole circuit, and the residual came out 2.6 mV high | each copy had a bias of its own, and the pulse kicks NB by about 100 mV, more on a bare bias than on the shared lines | the copies take T, NB and PB through followers of the pulse path's own lines (error 0.001 mV at tt) |
+| the steady state with RSTEN at 0 did not converge in a general root search | the period map bends where PU runs out of headroom near 1 V above VCM | steps that sum the series of the linearised map, limited to 0.1 V each |
+
 ## Benches
 
 | Failure | Cause | Fix |
