@@ -127,10 +127,12 @@ vpu{k} pu{k} pu_ref dc {level}
 vpd{k} pd{k} pu_ref dc {level}"""
 
 # small-signal view of the drawn core's DC block with the shaper at rest, driven differentially
-# so that VCM carries no signal current
+# so that VCM carries no signal current: into the outputs in three switch states, then into PU
+# and PD, which alone tells the shaper node's capacitance from the load's
 FILTER = """tidypulse model block run: DC block admittance
 .include {header}
 .include {netlist}
+.include probe.spice
 .include benches/include/loads.spice
 
 vsupply vdd 0 {{vdd}}
@@ -141,19 +143,19 @@ vrs rs 0 0
 vrsb rsb 0 {{vdd}}
 vclamp clamp 0 {{vdd}}
 vclampb clampb 0 0
+xcore 0 clamp clampb rs rsb en nb pb vcm outp outn vdd 0 pu pd tp_core_probe
 vmixer vmixer 0 {{vdd}}
 xload outp outn vmixer 0 mixquad
-
-* the core that shows the release has a bias of its own, so that the pulse path's bias lines
-* carry one shaper as in the whole circuit
-xbiasr en nbr pbr vrefr refr refr vdd 0 tp_bias
-xcore 0 clamp clampb rs rsb en nbr pbr vcm outp outn vdd 0 tp_core
 ip 0 outp dc 0 ac 0.5
 in 0 outn dc 0 ac 0.5 180
+inodep 0 pu dc 0 ac 0.5
+inoden 0 pd dc 0 ac 0.5 180
 
 .control
 set num_threads=1
 set wr_singlescale
+alter @inodep[acmag] = 0
+alter @inoden[acmag] = 0
 ac dec 10 10k 3g
 let zr = real(v(outp) - v(outn))
 let zi = imag(v(outp) - v(outn))
@@ -164,6 +166,18 @@ ac dec 10 10k 3g
 let zr = real(v(outp) - v(outn))
 let zi = imag(v(outp) - v(outn))
 wrdata open.txt zr zi
+alter @ip[acmag] = 0
+alter @in[acmag] = 0
+alter @inodep[acmag] = 0.5
+alter @inoden[acmag] = 0.5
+ac dec 10 10k 3g
+let zr = real(v(pu) - v(pd))
+let zi = imag(v(pu) - v(pd))
+wrdata node.txt zr zi
+alter @inodep[acmag] = 0
+alter @inoden[acmag] = 0
+alter @ip[acmag] = 0.5
+alter @in[acmag] = 0.5
 alter vclamp dc = {supply}
 alter vclampb dc = 0
 alter vrs dc = {supply}
@@ -250,16 +264,17 @@ def probe_core(folder):
     (folder / "probe.spice").write_text("\n".join(lines) + "\n")
 
 
-def pulse_path(folder, code):
+def pulse_path(folder, code, simulate=True):
     """Shaper current table, switch timing and the release's output step, from the pulse path."""
-    probe_core(folder)
     w2, w1, w0 = bits(code)
     vdd = supply()
-    copies = "\n".join(COPY.format(k=k, level=level) for k, level in enumerate(LEVELS))
-    names = " ".join(f"i(vpu{k}) i(vpd{k})" for k in range(len(LEVELS)))
-    deck = PULSE.format(code=code, w2=w2 * vdd, w1=w1 * vdd, w0=w0 * vdd, copies=copies,
-                        currents=names, **env())
-    run_deck(folder, "pulse", deck)
+    if simulate:
+        probe_core(folder)
+        copies = "\n".join(COPY.format(k=k, level=level) for k, level in enumerate(LEVELS))
+        names = " ".join(f"i(vpu{k}) i(vpd{k})" for k in range(len(LEVELS)))
+        deck = PULSE.format(code=code, w2=w2 * vdd, w1=w1 * vdd, w0=w0 * vdd, copies=copies,
+                            currents=names, **env())
+        run_deck(folder, "pulse", deck)
     waves = read_wrdata(folder / "pulse.txt")
     time = waves["time"]
     triggers = trigger_times(time, waves["v(trig)"])
@@ -296,11 +311,13 @@ def pulse_path(folder, code):
     return tables, timing, steps, slope, top
 
 
-def fit_filter(folder):
+def fit_filter(folder, simulate=True):
     """Lumped DC block of one side from its differential admittance in three switch states."""
-    run_deck(folder, "filter", FILTER.format(supply=supply(), **env()))
+    if simulate:
+        probe_core(folder)
+        run_deck(folder, "filter", FILTER.format(supply=supply(), **env()))
     states = {}
-    for name in ("clamped", "open", "reset"):
+    for name in ("clamped", "open", "reset", "node"):
         data = np.loadtxt(folder / f"{name}.txt")
         if data.ndim != 2 or data.shape[1] < 3:
             fail(f"filter: {name}.txt is not a table of frequency, real and imaginary parts")
@@ -311,7 +328,10 @@ def fit_filter(folder):
         r, c, c_out, c_pu, g_rest, r_clamp, r_on = np.exp(values)
         out = []
         for name, (omega, _) in states.items():
-            g_pu = g_rest + (1 / r_clamp if name != "open" else 0.0)
+            if name == "node":
+                out.append(1 / model.side_admittance(omega, 1 / g_rest, c, c_pu, 1 / r, c_out))
+                continue
+            g_pu = g_rest + (1 / r_clamp if name in ("clamped", "reset") else 0.0)
             g_out = 1 / r_on if name == "reset" else 0.0
             out.append(1 / model.side_admittance(omega, r, c, c_out, g_pu, c_pu, g_out))
         return out

@@ -23,7 +23,7 @@ EN ──► tp_bias ─NB,PB,VREF─► tp_vcmbuf ──VCM──► tp_core, t
 Figures of the whole circuit with tp_core extracted from its drawn layout (Magic, wiring
 capacitance) and every other block from its schematic (transistors with junction areas
 and estimated wire loads), ngspice 45. Rows marked "extracted core" are judged on that
-netlist by the specification. No figure comes from the model yet.
+netlist by the specification. The model rows compare the Python model with that netlist.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -52,6 +52,8 @@ netlist by the specification. No figure comes from the model yet.
 | Bias loop phase margin (°, own row) | ≥ 60 | 79.3 | 85.3 | 80.6 | 79.2 | 79.2 | schematic | met |
 | Peak-hold loop phase margin (°, own row) | ≥ 60 | 87.6 | 95.7 | 91.3 | 86.3 | 82.7 | schematic | met |
 | Jitter, estimate from .noise (ps, stretch) | ≤ 2 | 1.24 | 1.51 | 1.62 | 2.58 | 1.23 | tp_shaper schematic | missed, printed |
+| Model against the circuit, residual with RSTEN at 1 and at 0, larger error (mV) | ≤ 0.5 | 0.001 | 0.36 | SSHOT | 0.20 | FFCOLD | model and extracted core | met |
+| Residual window's 100 MHz line below the pulse train's (dB, stretch) | ≥ 15 | 96.9 | 95.3 | SSHOTLINE | 99.6 | FFCOLDLINE | model | met, printed |
 
 Every figure above comes from `signoff run` on `signoff/tidypulse.toml` and
 `signoff/tp_core.toml`, as `.ci/run` ran them on a clean clone of this design (verdicts
@@ -61,6 +63,10 @@ from its layout and the other blocks from their schematics. The pulse, residual 
 sample), power and function figures at tt are also printed by `make main`, which plots the
 pulse pair at tt in `doc/pulse_tt.png`. The reset pair's threshold and on resistance at
 every corner are in `doc/reset_switch.md`.
+
+The two model rows come from `signoff sim signoff/tidypulse.toml model` at each corner on the
+same netlists, not yet from a whole `signoff run`. The model, its parameters and its
+agreement at each corner are described in `doc/model.md`.
 
 Rows marked "own row" are the project's, added from the design review. The residual is
 far below its limit at every corner because the two sides rest on VCM through equal
@@ -92,7 +98,7 @@ PDK_ROOT.
 | Command | What it does |
 |---|---|
 | `make main` | the main job: installs the Python packages, netlists the schematics, draws tp_core, runs the pulse, residual, power and function benches on the whole circuit at tt, prints their figures and writes `doc/pulse_tt.png` |
-| `make check` | the tests: the measurement's unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (what `.ci/run` calls) |
+| `make check` | the tests: the measurement's and the model's unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (what `.ci/run` calls) |
 | `make layout` | draws tp_core with `layout/tp_core.tcl` in Magic, into `build/layout/tp_core.gds` |
 | `make layout-png` | renders the layout into `doc/tp_core_layout.png` |
 | `make core-timing` | takes one period of tp_core's inputs from the whole circuit at each corner, into `benches/core_timing.json` |
@@ -178,6 +184,7 @@ the baseline just before that trigger, or it fails.
 | vcmstb, biasstb | phase margins of the VCM buffer and of the bias loop, through a Tian probe |
 | switch | the reset pair of the extracted core at its operating point |
 | jitter | output noise of each stage at its switching point over its slope, an estimate |
+| model | the code search, block runs that give the Python model its parameters (the pulse path with the shaper's outputs held at a range of levels, the DC block's admittance, the jitter deck's stages), then the whole circuit over 8 triggers with RSTEN at 1 and at 0 against the model (`doc/model.md`) |
 | core (tp_core alone) | T, RS, CLAMP and CLAMPB from bench sources through 100 Ω with one period taken from the whole circuit at that corner (`benches/core_timing.json`), tp_bias and tp_vcmbuf from their schematics; residual over 8 triggers |
 | caps (tp_core alone) | wiring capacitance of PU, PD, OUTP and OUTN in the extracted netlist |
 
@@ -193,6 +200,7 @@ the project:
 |---|---|---|
 | the close-delay resistor of tp_swctl drawn 27% short | `make netlists layout` | row rs_after_pulse |
 | the deep n-well under the reset pair left out of the layout | `make layout` | LVS of tp_core (VCM shorted to the substrate) |
+| both filter resistors left at the first cut's 1.37 kΩ length, which moves the model's R, amplitude and width | `make netlists layout` | row code_inside (code 0 at ss_cold, also bank ratio 2.07) |
 
 The crossings of the specification's ranges that the five corners do not reach are run by
 `make crossings` and recorded in `doc/crossings.md`. The residual of the nominal sample

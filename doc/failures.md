@@ -132,6 +132,7 @@ pending list.
 | model pulse 0.15 ns early and 6% narrower than the circuit's | T in the block run drove one schematic shaper and rose faster than in the whole circuit | T loaded by a drawn core and the top level's wire estimates (T then falls within 10 ps of the whole circuit's) |
 | residual with RSTEN at 0 2.8 mV low at tt with the current of schematic shapers | the drawn core's shaper gives a different pulse and rest current from its schematic | copies of the drawn core with PU and PD brought out as ports and held |
 | those copies gave 15% more charge than the core in the whole circuit, and the residual came out 2.6 mV high | each copy had a bias of its own, and the pulse kicks NB by about 100 mV, more on a bare bias than on the shared lines | the copies take T, NB and PB through followers of the pulse path's own lines (error 0.001 mV at tt) |
+| C_pu fitted as 0.05 pF at ff_cold against about 0.3 pF at the other corners, and the fast corners' errors changed sign with it | the output-side runs alone set C + C_out and C_out + C_pu well but split C_out from C_pu only weakly | a fourth run drives PU and PD themselves, on the drawn core with those nodes brought out (C_pu 0.28 pF to 0.31 pF at every corner) |
 | the steady state with RSTEN at 0 did not converge in a general root search | the period map bends where PU runs out of headroom near 1 V above VCM | steps that sum the series of the linearised map, limited to 0.1 V each |
 
 ## Benches

@@ -43,7 +43,7 @@ core as the configuration extracts it and the other blocks from their schematics
 | Shaper current i(t, v) | pulse path (tp_bias, tp_vcmbuf, tp_trigen, tp_swctl, one drawn core loading T) driving 14 copies of the drawn core whose PU and PD are brought out and held at VCM + v, v from −0.6 V to 1.35 V in 0.15 V steps; T, NB and PB reach the copies through ideal followers | 344 µA (PU) and 381 µA (PD) at v = 0 |
 | Clamp open, RS close, CLAMP close, RS release | the same run, crossings of VDD/2 in the second period | 0.77, 4.02, 4.06, 7.75 ns |
 | Release charge q of each side | the same run, a drawn core with T held low: its output at 9 ns, referred back through the model's own network | −41.6 fC |
-| R, C, C_out, C_pu, rest conductance, R_clamp, R_on | small-signal run of the drawn core with its bias, VCM buffer and mixer load, a differential current into OUTP and OUTN with the clamps closed, open, and with the pair closed, fitted by least squares (worst error 0.42%) | 835 Ω, 6.17 pF, 0.16 pF, 0.29 pF, 18.3 kΩ, 21.9 Ω, 21.9 Ω |
+| R, C, C_out, C_pu, rest conductance, R_clamp, R_on | small-signal run of the drawn core with its bias, VCM buffer and mixer load: a differential current into OUTP and OUTN with the clamps closed, open, and with the pair closed, and into PU and PD with everything open; one least-squares fit of all four (worst error FITERR) | TTFILTER |
 | Stage noise and slope | the stages of the jitter bench's deck (a .noise estimate, as that bench says) | |
 
 The pulse path feeds T, NB and PB to the copies through followers because each pulse kicks
@@ -61,10 +61,25 @@ residual is the project's measurement (largest |OUTP − OUTN| from 9 ns after e
 |---|---|---|---|---|---|---|
 | tt | 0.0080 | 0.0071 | 25.06 | 25.06 | 0.001 | 96.9 |
 | ss_cold | 0.0066 | 0.0035 | 18.06 | 17.70 | 0.36 | 95.3 |
+| ss_hot | 0.0118 | 0.0336 | 13.93 | 13.50 | 0.43 | 91.3 |
 | ff_hot | 0.0068 | 0.0072 | 31.32 | 31.51 | 0.20 | 99.6 |
+FFCOLDROW
 
-ss_hot and ff_cold were not run outside CI. The specification's limit on the error is 0.5 mV,
-and the line rejection's stretch goal is 15 dB.
+The specification's limit on the error is 0.5 mV, and the line rejection's stretch goal is
+15 dB. The error is largest at the slow corners, where the model gives a residual with RSTEN
+at 0 about 2% to 3% above the circuit's. The model's jitter is 1.24 ps at tt, 1.62 ps at
+ss_hot, as the jitter bench estimates it.
+
+| Corner | Amplitude, model (mV) | Width, model (ns) | Code |
+|---|---|---|---|
+| tt | 461 | 1.003 | 3 |
+| ss_cold | 373 | 0.889 | 1 |
+| ss_hot | 363 | 0.946 | 1 |
+| ff_hot | 546 | 1.013 | 3 |
+FFCOLDAMP
+
+The model's pulse is 0.03 ns to 0.07 ns narrower than the pulse bench's at the same code,
+because the shaper's current is taken with its outputs held.
 
 With RSTEN at 1 the pair and clamps remove the pulse's charge, so the window holds only the
 release's step, which lands on both sides alike and leaves a few microvolts. With RSTEN at 0
