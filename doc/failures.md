@@ -133,6 +133,7 @@ pending list.
 | residual with RSTEN at 0 2.8 mV low at tt with the current of schematic shapers | the drawn core's shaper gives a different pulse and rest current from its schematic | copies of the drawn core with PU and PD brought out as ports and held |
 | those copies gave 15% more charge than the core in the whole circuit, and the residual came out 2.6 mV high | each copy had a bias of its own, and the pulse kicks NB by about 100 mV, more on a bare bias than on the shared lines | the copies take T, NB and PB through followers of the pulse path's own lines (error 0.001 mV at tt) |
 | C_pu fitted as 0.05 pF at ff_cold against about 0.3 pF at the other corners, and the fast corners' errors changed sign with it | the output-side runs alone set C + C_out and C_out + C_pu well but split C_out from C_pu only weakly | a fourth run drives PU and PD themselves, on the drawn core with those nodes brought out (C_pu 0.28 pF to 0.31 pF at every corner) |
+| model 0.52 mV below the circuit at ff_hot and 1.39 mV at ff_cold with RSTEN at 0 | the circuit's pulses widen along the burst faster than the model's, partly because T and the bias lines drift with the shaper's growing rest currents | not mended: one table for every period of a 9-trigger block run gave 0.39 mV and 1.25 mV at three times the run time, and was not kept |
 | the steady state with RSTEN at 0 did not converge in a general root search | the period map bends where PU runs out of headroom near 1 V above VCM | steps that sum the series of the linearised map, limited to 0.1 V each |
 
 ## Benches

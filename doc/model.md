@@ -43,8 +43,8 @@ core as the configuration extracts it and the other blocks from their schematics
 | Shaper current i(t, v) | pulse path (tp_bias, tp_vcmbuf, tp_trigen, tp_swctl, one drawn core loading T) driving 14 copies of the drawn core whose PU and PD are brought out and held at VCM + v, v from −0.6 V to 1.35 V in 0.15 V steps; T, NB and PB reach the copies through ideal followers | 344 µA (PU) and 381 µA (PD) at v = 0 |
 | Clamp open, RS close, CLAMP close, RS release | the same run, crossings of VDD/2 in the second period | 0.77, 4.02, 4.06, 7.75 ns |
 | Release charge q of each side | the same run, a drawn core with T held low: its output at 9 ns, referred back through the model's own network | −41.6 fC |
-| R, C, C_out, C_pu, rest conductance, R_clamp, R_on | small-signal run of the drawn core with its bias, VCM buffer and mixer load: a differential current into OUTP and OUTN with the clamps closed, open, and with the pair closed, and into PU and PD with everything open; one least-squares fit of all four (worst error FITERR) | TTFILTER |
-| Stage noise and slope | the stages of the jitter bench's deck (a .noise estimate, as that bench says) | |
+| R, C, C_out, C_pu, rest conductance, R_clamp, R_on | small-signal run of the drawn core with its bias, VCM buffer and mixer load: a differential current into OUTP and OUTN with the clamps closed, open, and with the pair closed, and into PU and PD with everything open; one least-squares fit of all four (worst error 0.41%) | 835 Ω, 6.17 pF, 0.157 pF, 0.298 pF, 18.4 kΩ, 21.8 Ω, 21.9 Ω |
+| Stage noise and slope | the stages of the jitter bench's deck (a .noise estimate, as that bench says), at width code 3 | 1.24 ps in quadrature |
 
 The pulse path feeds T, NB and PB to the copies through followers because each pulse kicks
 the bias lines by about 100 mV. A copy with a bias of its own saw a larger kick and gave 15%
@@ -57,29 +57,29 @@ extracted from its layout and the other blocks from their schematics, nominal sa
 residual is the project's measurement (largest |OUTP − OUTN| from 9 ns after each of triggers
 5 to 8 to the next) on the whole circuit and on the model's waveform alike.
 
-| Corner | Residual, RSTEN 1, model (mV) | circuit (mV) | Residual, RSTEN 0, model (mV) | circuit (mV) | Error (mV) | Line rejection (dB) |
-|---|---|---|---|---|---|---|
-| tt | 0.0080 | 0.0071 | 25.06 | 25.06 | 0.001 | 96.9 |
-| ss_cold | 0.0066 | 0.0035 | 18.06 | 17.70 | 0.36 | 95.3 |
-| ss_hot | 0.0118 | 0.0336 | 13.93 | 13.50 | 0.43 | 91.3 |
-| ff_hot | 0.0068 | 0.0072 | 31.32 | 31.51 | 0.20 | 99.6 |
-FFCOLDROW
+| Corner | Residual, RSTEN 1, model (mV) | circuit (mV) | Residual, RSTEN 0, model (mV) | circuit (mV) | Error (mV) | Line rejection (dB) | Jitter, model (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0080 | 0.0071 | 25.03 | 25.06 | 0.031 | 96.9 | 1.24 |
+| ss_cold | 0.0066 | 0.0035 | 17.69 | 17.70 | 0.005 | 95.2 | 1.51 |
+| ss_hot | 0.0115 | 0.0336 | 13.53 | 13.50 | 0.033 | 91.4 | 1.62 |
+| ff_hot | 0.0068 | 0.0072 | 31.00 | 31.51 | 0.519 | 99.5 | 2.58 |
+| ff_cold | 0.0065 | 0.0063 | 39.32 | 40.71 | 1.389 | 100.4 | 1.23 |
 
-The specification's limit on the error is 0.5 mV, and the line rejection's stretch goal is
-15 dB. The error is largest at the slow corners, where the model gives a residual with RSTEN
-at 0 about 2% to 3% above the circuit's. The model's jitter is 1.24 ps at tt, 1.62 ps at
-ss_hot, as the jitter bench estimates it.
+The specification's limit on the error is 0.5 mV, so the model meets it at tt, ss_cold and
+ss_hot and misses it at ff_hot and ff_cold. The line rejection's stretch goal is 15 dB, met
+everywhere by a wide margin. The jitter is the jitter bench's own .noise estimate and agrees
+with that bench.
 
 | Corner | Amplitude, model (mV) | Width, model (ns) | Code |
 |---|---|---|---|
-| tt | 461 | 1.003 | 3 |
-| ss_cold | 373 | 0.889 | 1 |
-| ss_hot | 363 | 0.946 | 1 |
-| ff_hot | 546 | 1.013 | 3 |
-FFCOLDAMP
+| tt | 460 | 1.003 | 3 |
+| ss_cold | 369 | 0.889 | 1 |
+| ss_hot | 359 | 0.946 | 1 |
+| ff_hot | 543 | 1.012 | 3 |
+| ff_cold | 558 | 1.014 | 5 |
 
-The model's pulse is 0.03 ns to 0.07 ns narrower than the pulse bench's at the same code,
-because the shaper's current is taken with its outputs held.
+The model's envelope is 10 mV to 15 mV larger and 0.01 ns to 0.07 ns narrower than the pulse
+bench's at the same code (the pulse bench's figures are those of the README).
 
 With RSTEN at 1 the pair and clamps remove the pulse's charge, so the window holds only the
 release's step, which lands on both sides alike and leaves a few microvolts. With RSTEN at 0
@@ -89,8 +89,25 @@ each pulse leaves its charge on C and the outputs sit at −R times the rest cur
 microseconds while the pulse shrinks. The model's steady state with RSTEN at 0 is printed as
 `residual_off_steady_model_mv` (36 mV at tt) and is not compared with the circuit.
 
+At the fast corners the first pulse of the burst matches the circuit (area 0.594 V·ns
+against 0.594 V·ns at ff_hot), but the circuit's pulses widen faster along the burst (1.07 ns
+to 1.20 ns against 1.08 ns to 1.17 ns at ff_hot), so the model's residual falls 1.6% to 3.4%
+short by the last window. Part of this is the drift of T and the bias lines over the burst,
+which the model's two-trigger block run does not see. Tables taken from every period of a
+9-trigger block run cut the error to 0.39 mV at ff_hot and 1.25 mV at ff_cold, at three times
+the bench's run time, and were not kept.
+
+## Planted fault
+
+The fault `tests/faults/long_filter_resistor.patch` leaves both filter resistors at the first
+cut's 1.37 kΩ length. On a patched copy at ss_cold, the pulse bench chose code 0 with a bank
+ratio of 2.07, so row code_inside catches it, and the model bench (with the three-state filter
+fit that preceded the present one) read R as 1517 Ω instead of 926 Ω, chose code 0 and missed
+its own agreement by 1.69 mV.
+
 ## Limits
 
 The shaper's current is taken with its outputs held, so it follows the output level but not
-its rate. The two sides share one fitted filter, so a mismatch between RP and RN or CP and CN
-is not modelled. The jitter is the jitter bench's own .noise estimate, at width code 3.
+its rate, and it is taken from the second period of a short run, so it misses the drift of T
+and the bias lines along a burst. The two sides share one fitted filter, so a mismatch
+between RP and RN or CP and CN is not modelled.
