@@ -80,7 +80,7 @@ def test_reset_left_and_release_step():
 
 def test_amplitude_and_ramp_time():
     assert model.amplitude(300e-6, 700.0) == pytest.approx(0.21)
-    assert model.ramp_time(1.2, 40e-6, 50e-15) == pytest.approx(1.5e-9)
+    assert model.ramp_time(1.2, 40e-6 / 50e-15) == pytest.approx(1.5e-9)
 
 
 def test_jitter_is_a_quadrature_sum():

@@ -21,9 +21,9 @@ def amplitude(current, resistance):
     return current * resistance
 
 
-def ramp_time(swing, current, capacitance):
-    """Time for a current to ramp a capacitance through a swing (the triangle's I/C)."""
-    return swing * capacitance / current
+def ramp_time(swing, slope):
+    """Time for the triangle to ramp through a swing at its slope, the bank's I/C."""
+    return swing / slope
 
 
 def gaussian(time, center, width, peak):

@@ -435,6 +435,15 @@ def main():
     current_p = max(tables["p"].current(t, 0.0) for t in tables["p"].time)
     current_n = -min(tables["n"].current(t, 0.0) for t in tables["n"].time)
 
+    # closed forms beside the integrated model: charge left at the release, the release's
+    # differential step, and the tail that a plain first-order high pass would leave
+    charge = np.trapezoid([tables["p"].current(t, 0.0) for t in tables["p"].time], tables["p"].time)
+    left = model.reset_left(charge / (filt.c + filt.c_pu), timing.release - timing.clamp_close,
+                            filt.r_on, filt.r_clamp, filt.c)
+    step = model.release_step(charges["p"], charges["n"], filt.c + filt.c_out, filt.c + filt.c_out)
+    area = float(np.trapezoid(np.clip(wave, 0.0, None), phase))
+    plain = model.periodic_tail(RELEASE_PROBE - phase[int(np.argmax(wave))], area, filt.r * filt.c, PERIOD)
+
     figure("code", code)
     figure("residual_error_mv", max(abs(model_on - circuit_on), abs(model_off - circuit_off)) * 1e3)
     figure("residual_on_model_mv", model_on * 1e3)
@@ -442,6 +451,9 @@ def main():
     figure("residual_off_model_mv", model_off * 1e3)
     figure("residual_off_circuit_mv", circuit_off * 1e3)
     figure("residual_off_steady_model_mv", steady_off * 1e3)
+    figure("reset_left_uv", left * 1e6)
+    figure("release_step_uv", step * 1e6)
+    figure("first_order_off_tail_mv", plain * 1e3)
     figure("line_rejection_db", model.rejection_db(window, train))
     figure("train_line_mv", train * 1e3)
     figure("window_line_mv", window * 1e3)
@@ -450,7 +462,7 @@ def main():
     figure("width_ns", width * 1e9)
     figure("jitter_ps", model.jitter(noises, slopes) * 1e12)
     figure("ramp_slope_v_per_ns", slope * 1e-9)
-    figure("ramp_time_ns", t_top / slope * 1e9)
+    figure("ramp_time_ns", model.ramp_time(t_top, slope) * 1e9)
     figure("filter_r_ohm", filt.r)
     figure("filter_c_pf", filt.c * 1e12)
     figure("output_c_pf", filt.c_out * 1e12)

@@ -32,6 +32,13 @@ reset.
 | Jitter | quadrature sum of each stage's output noise over its slope | `jitter` |
 | 100 MHz line | first harmonic of one period of OUTP − OUTN, of the whole period and of the residual window (9 ns to 10 ns) alone; the rejection is their ratio in dB | `line`, `rejection_db` |
 
+Beside the integrated model the bench prints the closed forms at the corner: the voltage that
+the reset leaves on C (`reset_left_uv`, 0.05 µV at tt), the release's differential step
+(`release_step_uv`, 7.6 µV, against 8.0 µV that the integrated model leaves in the window) and
+the tail that a plain first-order high pass of R·C would leave at 9 ns in steady state with
+RSTEN at 0 (`first_order_off_tail_mv`, −26.9 mV, against 36 mV from the two-node model). These
+come from a run of the bench after the agreement runs below, at tt only.
+
 ## Parameters
 
 Every parameter comes from a block run in the same bench at the same corner, on the drawn
