@@ -211,6 +211,85 @@ def layout(core_run):
             "(signoff run of the tp_core configuration).")
 
 
+def selftest(run):
+    lines = ["| Corner | Zero (mV) | Positive peak, held and true (mV) | Negative peak, RSTEN 1 (mV) "
+             "| Negative peak, RSTEN 0 (mV) | DC check and VCM (mV) | Windows out of range |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        figures = bench_figures(run, "selftest", corner)
+        pairs = [f"{figures['held_' + name + '_mv']:.1f} and {figures['true_' + name + '_mv']:.1f}"
+                 for name in ("positive", "negative", "negative_open")]
+        lines.append(f"| {corner} | {figures['held_zero_mv']:.1f} | " + " | ".join(pairs)
+                     + f" | {figures['held_dc_mv']:.1f} and {figures['vcm_mv']:.1f} | {figures['errors']:.0f} |")
+    note = ("Held values of ATP − ATN at each strobe of the self-test sequence, with the true "
+            "differential peak of the same window beside them (selftest bench, tp_selftest in Icarus "
+            "through d_cosim driving the whole circuit with the core extracted). The ranges that "
+            "the bench applies are given in the self-test section of `doc/selftest.md`.")
+    return "\n".join(lines) + "\n\n" + note
+
+
+MODEL_FIGURES = [
+    ("residual_on_model_mv", "Residual, RSTEN 1, model (mV)", 4),
+    ("residual_on_circuit_mv", "Residual, RSTEN 1, circuit (mV)", 4),
+    ("residual_off_model_mv", "Residual, RSTEN 0, model (mV)", 2),
+    ("residual_off_circuit_mv", "Residual, RSTEN 0, circuit (mV)", 2),
+    ("residual_error_mv", "Larger error (mV, limit 0.5)", 3),
+    ("line_rejection_db", "100 MHz line rejection (dB, stretch ≥ 15)", 1),
+    ("amplitude_mv", "Amplitude, model (mV)", 0),
+    ("width_ns", "Width, model (ns)", 3),
+    ("jitter_ps", "Jitter, model (ps)", 2),
+    ("filter_r_ohm", "R (Ω)", 0),
+    ("filter_c_pf", "C (pF)", 2),
+    ("pair_r_ohm", "R_on of the reset pair (Ω)", 1),
+    ("clamp_r_ohm", "R_clamp (Ω)", 1),
+    ("rs_release_ns", "RS release (ns)", 2),
+]
+
+
+def model_section(run):
+    table = {corner: bench_figures(run, "model", corner) for corner in CORNERS}
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for name, label, digits in MODEL_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            if name not in table[corner]:
+                raise DatasheetError(f"the model bench printed no {name} at {corner}")
+            cells.append(f"{table[corner][name]:.{digits}f}")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    note = ("Model bench at each corner, nominal sample: the parameters come from block runs of "
+            "that bench, the circuit is the whole circuit with the core extracted, and the residual "
+            "is the same measurement on both waveforms.")
+    return "\n".join(lines) + "\n\n" + note
+
+
+def plot_spectrum(run):
+    folder = Path(run) / "spec" / "model" / "tt"
+    path = folder / "model_period.txt"
+    if not path.is_file():
+        raise DatasheetError(f"no {path}")
+    data = np.loadtxt(path)
+    time, wave = data[:, 0], data[:, 1]
+    period = 10e-9
+    harmonics = np.arange(1, 21)
+    window = np.where(time >= 9e-9, wave, 0.0)
+    train_lines, window_lines = [], []
+    for number in harmonics:
+        phasor = np.exp(-2j * np.pi * number * time / period)
+        train_lines.append(2 / period * abs(np.trapezoid(wave * phasor, time)))
+        window_lines.append(2 / period * abs(np.trapezoid(window * phasor, time)))
+    figure, axis = plt.subplots(figsize=(5.6, 3.4))
+    frequency = harmonics * 100
+    axis.semilogy(frequency, np.array(train_lines) * 1e3, "o-", label="pulse train")
+    axis.semilogy(frequency, np.maximum(window_lines, 1e-12) * 1e3, "s-", label="residual window (9 ns to 10 ns)")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("line amplitude of OUTP − OUTN (mV)")
+    axis.set_title("Lines of the 100 MHz train at tt, model (model bench)", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "datasheet_spectrum.png", dpi=90)
+    plt.close(figure)
+
+
 def plot_pulses(run):
     figure, axis = plt.subplots(figsize=(6.0, 3.6))
     for corner in CORNERS:
@@ -286,12 +365,13 @@ def main():
             "TIMING": timing(rows, run),
             "WIDTHS": width_text,
             "LAYOUT": layout(core_run),
-            "SELFTEST": "",
-            "MODEL": "",
+            "SELFTEST": selftest(run),
+            "MODEL": model_section(run),
         }
         plot_pulses(run)
         plot_widths(width_table)
         plot_residual(run)
+        plot_spectrum(run)
     except DatasheetError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

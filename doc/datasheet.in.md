@@ -148,7 +148,21 @@ images about one vertical axis. The other blocks are schematics without layout.
 ## Model
 
 The model (`tidypulse/model.py`) describes the circuit by its equations, with every
-parameter taken from short block runs at the same corner.
+parameter taken from short block runs at the same corner (`doc/model.md`). Each side of the
+DC block is two nodes, the shaper output v1 (PU or PD) and the output v2 (OUTP or OUTN),
+joined by the filter capacitor C:
+
+    (C_pu + C) dv1/dt - C dv2/dt = i(t, v1) - G_clamp v1
+    -C dv1/dt + (C + C_out) dv2/dt = -(1/R + G_pair) v2
+
+G_clamp is 1/R_clamp while CLAMP is closed and G_pair is 1/R_on while RS is closed. The
+shaper current i(t, v1) is the starved pulse current while T is high and the rest device's
+current while T is low. With a stiff shaper node the block is a first-order high pass of
+time constant R·C. The reset leaves the voltage on C decayed by (R_on + R_clamp)·C over the
+time that RS and CLAMP are both closed, and the release adds each side's injected charge
+over C + C_out, which decays with R·(C + C_out). With RSTEN at 0 the tails of earlier pulses
+add up to the periodic steady state of the high pass. The jitter is the quadrature sum of
+each stage's output noise over its slope, from .noise.
 
 @@MODEL@@
 

@@ -151,6 +151,18 @@ pending list.
 | zero and negative windows 60 mV to 130 mV high with the parked detector (two or three errors per corner) | the held difference rises after each clear with both inputs on VCM, and the outputs' common mode moves at each pulse, so each wire strays further from VCM than the difference does | not fixed; the row stays on the pending list |
 | the negative peak with the reset pair off was expected to exceed the one with it on | with RSTEN at 0 the baseline settles 36 mV below VCM and the pulse falls to about 230 mV, so the largest OUTN − OUTP is 41 mV against 42 mV with RSTEN at 1 (tt) | each negative window is judged against its own true peak |
 
+## Model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| a first-order high pass of R·C (about 5 ns) put the residual with RSTEN at 0 near 20 mV in steady state, against 36 mV and still rising after 300 ns in the whole circuit at tt | with the clamps open the shaper outputs rest on W = 0.42 µm, L = 1 µm devices of about 18 kΩ, so they are no stiff source and each pulse leaves its charge on C | each side modelled as two nodes with the shaper's current tabulated on time and output level, and the comparison made on the residual bench's 8-trigger burst |
+| model pulse 0.15 ns early and 6% narrower than the circuit's | T in the block run drove one schematic shaper and rose faster than in the whole circuit | T loaded by a drawn core and the top level's wire estimates (T then falls within 10 ps of the whole circuit's) |
+| residual with RSTEN at 0 2.8 mV low at tt with the current of schematic shapers | the drawn core's shaper gives a different pulse and rest current from its schematic | copies of the drawn core with PU and PD brought out as ports and held |
+| those copies gave 15% more charge than the core in the whole circuit, and the residual came out 2.6 mV high | each copy had a bias of its own, and the pulse kicks NB by about 100 mV, more on a bare bias than on the shared lines | the copies take T, NB and PB through followers of the pulse path's own lines (error 0.001 mV at tt) |
+| C_pu fitted as 0.05 pF at ff_cold against about 0.3 pF at the other corners, and the fast corners' errors changed sign with it | the output-side runs alone set C + C_out and C_out + C_pu well but split C_out from C_pu only weakly | a fourth run drives PU and PD themselves, on the drawn core with those nodes brought out (C_pu 0.28 pF to 0.31 pF at every corner) |
+| model 0.52 mV below the circuit at ff_hot and 1.39 mV at ff_cold with RSTEN at 0 | the circuit's pulses widen along the burst faster than the model's, partly because T and the bias lines drift with the shaper's growing rest currents | not mended: one table for every period of a 9-trigger block run gave 0.39 mV and 1.25 mV at three times the run time, and was not kept |
+| the steady state with RSTEN at 0 did not converge in a general root search | the period map bends where PU runs out of headroom near 1 V above VCM | steps that sum the series of the linearised map, limited to 0.1 V each |
+
 ## Benches
 
 | Failure | Cause | Fix |
