@@ -428,6 +428,7 @@ def main():
     period_select = (time >= (TRIGGERS - 1) * PERIOD) & (time < TRIGGERS * PERIOD)
     phase = time[period_select] - (TRIGGERS - 1) * PERIOD
     wave = diff[period_select]
+    np.savetxt(folder / "model_period.txt", np.column_stack([phase, wave]), header="time outp_minus_outn")
     train = model.line(phase, wave, PERIOD)
     window = model.line(phase, wave, PERIOD, RELEASE_PROBE, PERIOD)
     peak = float(np.max(wave))
