@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.interpolate import PchipInterpolator
 
 FWHM_PER_SIGMA = 2.0 * np.sqrt(2.0 * np.log(2.0))
 
@@ -156,10 +157,17 @@ class Timing:
 class Shaper:
     """Current that the shaper puts into its output node, tabulated on time and output level."""
 
-    def __init__(self, time, levels, currents):
+    def __init__(self, time, levels, currents, level_step=None):
         self.time = np.asarray(time, dtype=float)
         self.levels = np.asarray(levels, dtype=float)
         self.currents = np.asarray(currents, dtype=float)
+        if level_step:
+            # resampled along the level with a monotone cubic, because the current bends sharply
+            # where the junctions start to conduct and a straight line between levels overshoots
+            fine = np.arange(self.levels[0], self.levels[-1] + 0.5 * level_step, level_step)
+            fine[-1] = self.levels[-1]
+            self.currents = PchipInterpolator(self.levels, self.currents, axis=0)(fine)
+            self.levels = fine
 
     def current(self, moment, level):
         """Bilinear interpolation, held at the ends of both axes."""

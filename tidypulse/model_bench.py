@@ -20,8 +20,13 @@ from tidypulse.waveform import read_wrdata
 PERIOD = 10e-9
 FIRST = 5e-9
 TRIGGERS = 8
-LEVELS = np.round(np.arange(-0.6, 1.3501, 0.15), 3)
+# levels of PU and PD against VCM, one of each per copy of the core; the steps are fine where the
+# current bends: PU as its mirror runs out of headroom, PD as its sink does and as the junctions
+# of the clamps, whose body is VCM, start to conduct
+PU_LEVELS = (-0.3, -0.15, 0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9, 1.0, 1.1, 1.2, 1.275, 1.35)
+PD_LEVELS = (0.3, 0.15, 0.0, -0.15, -0.25, -0.325, -0.4, -0.45, -0.5, -0.525, -0.55, -0.575, -0.6, -0.65)
 RELEASE_PROBE = 9e-9
+LEVEL_STEP = 5e-3
 
 CIRCUIT = """tidypulse whole circuit for the model, reset pair {mode}
 .include {header}
@@ -123,8 +128,8 @@ enb{k} nb{k} 0 nb 0 1
 epb{k} pb{k} 0 pb 0 1
 evcm{k} vcm{k} 0 vcm 0 1
 xcore{k} t{k} 0 vdd{k} 0 vdd{k} en nb{k} pb{k} vcm{k} outp{k} outn{k} vdd{k} 0 pu{k} pd{k} tp_core_probe
-vpu{k} pu{k} pu_ref dc {level}
-vpd{k} pd{k} pu_ref dc {level}"""
+vpu{k} pu{k} pu_ref dc {up}
+vpd{k} pd{k} pu_ref dc {down}"""
 
 # small-signal view of the drawn core's DC block with the shaper at rest, driven differentially
 # so that VCM carries no signal current: into the outputs in three switch states, then into PU
@@ -270,8 +275,9 @@ def pulse_path(folder, code, simulate=True):
     vdd = supply()
     if simulate:
         probe_core(folder)
-        copies = "\n".join(COPY.format(k=k, level=level) for k, level in enumerate(LEVELS))
-        names = " ".join(f"i(vpu{k}) i(vpd{k})" for k in range(len(LEVELS)))
+        copies = "\n".join(COPY.format(k=k, up=up, down=down)
+                            for k, (up, down) in enumerate(zip(PU_LEVELS, PD_LEVELS)))
+        names = " ".join(f"i(vpu{k}) i(vpd{k})" for k in range(len(PU_LEVELS)))
         deck = PULSE.format(code=code, w2=w2 * vdd, w1=w1 * vdd, w0=w0 * vdd, copies=copies,
                             currents=names, **env())
         run_deck(folder, "pulse", deck)
@@ -293,9 +299,10 @@ def pulse_path(folder, code, simulate=True):
     # shaper current of the second period against its output level
     grid = np.arange(0.0, PERIOD, 10e-12)
     tables = {}
-    for side, prefix in (("p", "i(vpu"), ("n", "i(vpd")):
-        rows = [np.interp(trigger + grid, time, waves[f"{prefix}{k})"]) for k in range(len(LEVELS))]
-        tables[side] = model.Shaper(grid, LEVELS, np.array(rows))
+    for side, prefix, levels in (("p", "i(vpu", PU_LEVELS), ("n", "i(vpd", PD_LEVELS)):
+        rows = [np.interp(trigger + grid, time, waves[f"{prefix}{k})"]) for k in range(len(levels))]
+        order = np.argsort(levels)
+        tables[side] = model.Shaper(grid, np.array(levels)[order], np.array(rows)[order], LEVEL_STEP)
 
     # output steps of the drawn core without a pulse, at the start of the residual window
     probe = trigger + RELEASE_PROBE
