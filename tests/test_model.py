@@ -178,3 +178,19 @@ def test_steady_state_of_a_linear_side_is_the_summed_series():
     summed = sum(np.linalg.matrix_power(transition, power) @ forced for power in range(3000))
     assert np.allclose(state, summed, rtol=1e-3, atol=1e-6)
     assert state[0] > 0
+
+
+def test_resampled_shaper_keeps_its_levels_and_follows_a_bend_without_overshoot():
+    time = np.array([0.0, 1e-9])
+    levels = np.array([-0.6, -0.55, -0.5, -0.45, -0.3, 0.0])
+    rest = 1e-6 * np.exp(-(levels + 0.45) / 0.03) + 20e-6 * (-levels)
+    rows = np.column_stack([rest, rest])
+    shaper = model.Shaper(time, levels, rows, 5e-3)
+    for level, current in zip(levels, rest):
+        assert shaper.rest(level) == pytest.approx(current, rel=1e-9)
+    fine = np.linspace(-0.6, 0.0, 601)
+    resampled = np.array([shaper.rest(level) for level in fine])
+    assert np.all(np.diff(resampled) <= 0.0)
+    exact = 1e-6 * np.exp(-(-0.525 + 0.45) / 0.03) + 20e-6 * 0.525
+    straight = 0.5 * (rest[1] + rest[2])
+    assert abs(shaper.rest(-0.525) - exact) < 0.5 * abs(straight - exact)

@@ -36,8 +36,8 @@ Beside the integrated model the bench prints the closed forms at the corner: the
 the reset leaves on C (`reset_left_uv`, 0.05 µV at tt), the release's differential step
 (`release_step_uv`, 7.6 µV, against 8.0 µV that the integrated model leaves in the window) and
 the tail that a plain first-order high pass of R·C would leave at 9 ns in steady state with
-RSTEN at 0 (`first_order_off_tail_mv`, −26.9 mV, against 36 mV from the two-node model). These
-come from a run of the bench after the agreement runs below, at tt only.
+RSTEN at 0 (`first_order_off_tail_mv`, −26.9 mV, against 36.6 mV from the two-node model). These
+come from the tt run of the agreement table below.
 
 ## Parameters
 
@@ -47,7 +47,7 @@ core as the configuration extracts it and the other blocks from their schematics
 | Parameter | Block run | tt |
 |---|---|---|
 | Width code | the code search of the residual bench, on the whole circuit | 3 |
-| Shaper current i(t, v) | pulse path (tp_bias, tp_vcmbuf, tp_trigen, tp_swctl, one drawn core loading T) driving 14 copies of the drawn core whose PU and PD are brought out and held at VCM + v, v from −0.6 V to 1.35 V in 0.15 V steps; T, NB and PB reach the copies through ideal followers | 344 µA (PU) and 381 µA (PD) at v = 0 |
+| Shaper current i(t, v) | pulse path (tp_bias, tp_vcmbuf, tp_trigen, tp_swctl, one drawn core loading T) driving 14 copies of the drawn core whose PU and PD are brought out and held at VCM + v, PU from −0.3 V to 1.35 V and PD from 0.3 V to −0.65 V, in 0.15 V steps where the current is smooth and down to 25 mV where it bends; T, NB and PB reach the copies through ideal followers; the table is resampled along v by a monotone cubic at 5 mV | 344 µA (PU) and 381 µA (PD) at v = 0 |
 | Clamp open, RS close, CLAMP close, RS release | the same run, crossings of VDD/2 in the second period | 0.77, 4.02, 4.06, 7.75 ns |
 | Release charge q of each side | the same run, a drawn core with T held low: its output at 9 ns, referred back through the model's own network | −41.6 fC |
 | R, C, C_out, C_pu, rest conductance, R_clamp, R_on | small-signal run of the drawn core with its bias, VCM buffer and mixer load: a differential current into OUTP and OUTN with the clamps closed, open, and with the pair closed, and into PU and PD with everything open; one least-squares fit of all four (worst error 0.41%) | 835 Ω, 6.17 pF, 0.157 pF, 0.298 pF, 18.4 kΩ, 21.8 Ω, 21.9 Ω |
@@ -56,6 +56,14 @@ core as the configuration extracts it and the other blocks from their schematics
 The pulse path feeds T, NB and PB to the copies through followers because each pulse kicks
 the bias lines by about 100 mV. A copy with a bias of its own saw a larger kick and gave 15%
 more charge than the core in the whole circuit.
+
+PU and PD have levels of their own because each side visits one half of the range. PD's
+current bends sharply below about 0.45 V under VCM, where its sink runs out of headroom and
+the junctions of the clamps, whose body is VCM, start to conduct. At ff_cold the rest current
+into PD rises from 54 µA at −0.45 V to 163 µA at −0.6 V, and PD reaches −0.55 V by the eighth
+trigger with RSTEN at 0. With one set of levels in 0.15 V steps and straight lines between
+them, the model's PD took 39 fC in the eighth period where the circuit took 98 fC, and the
+model missed its agreement by 1.39 mV at ff_cold and 0.52 mV at ff_hot.
 
 ## Agreement
 
@@ -66,24 +74,23 @@ residual is the project's measurement (largest |OUTP − OUTN| from 9 ns after e
 
 | Corner | Residual, RSTEN 1, model (mV) | circuit (mV) | Residual, RSTEN 0, model (mV) | circuit (mV) | Error (mV) | Line rejection (dB) | Jitter, model (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0080 | 0.0071 | 25.03 | 25.06 | 0.031 | 96.9 | 1.24 |
-| ss_cold | 0.0066 | 0.0035 | 17.69 | 17.70 | 0.005 | 95.2 | 1.51 |
-| ss_hot | 0.0115 | 0.0336 | 13.53 | 13.50 | 0.033 | 91.4 | 1.62 |
-| ff_hot | 0.0068 | 0.0072 | 31.00 | 31.51 | 0.519 | 99.5 | 2.58 |
-| ff_cold | 0.0065 | 0.0063 | 39.32 | 40.71 | 1.389 | 100.4 | 1.23 |
+| tt | 0.0080 | 0.0071 | 25.26 | 25.07 | 0.186 | 96.9 | 1.24 |
+| ss_cold | 0.0066 | 0.0024 | 18.01 | 17.71 | 0.296 | 95.2 | 1.51 |
+| ss_hot | 0.0116 | 0.0336 | 13.74 | 13.50 | 0.237 | 91.3 | 1.62 |
+| ff_hot | 0.0068 | 0.0067 | 31.42 | 31.52 | 0.101 | 99.5 | 2.58 |
+| ff_cold | 0.0065 | 0.0062 | 40.54 | 40.70 | 0.164 | 100.4 | 1.23 |
 
-The specification's limit on the error is 0.5 mV, so the model meets it at tt, ss_cold and
-ss_hot and misses it at ff_hot and ff_cold. The line rejection's stretch goal is 15 dB, met
-everywhere by a wide margin. The jitter is the jitter bench's own .noise estimate and agrees
+The specification's limit on the error is 0.5 mV, so the model meets it at all five corners.
+The line rejection's stretch goal is 15 dB, met everywhere by a wide margin. The jitter is the jitter bench's own .noise estimate and agrees
 with that bench.
 
 | Corner | Amplitude, model (mV) | Width, model (ns) | Code |
 |---|---|---|---|
-| tt | 460 | 1.003 | 3 |
-| ss_cold | 369 | 0.889 | 1 |
-| ss_hot | 359 | 0.946 | 1 |
-| ff_hot | 543 | 1.012 | 3 |
-| ff_cold | 558 | 1.014 | 5 |
+| tt | 461 | 1.002 | 3 |
+| ss_cold | 370 | 0.888 | 1 |
+| ss_hot | 361 | 0.944 | 1 |
+| ff_hot | 544 | 1.011 | 3 |
+| ff_cold | 561 | 1.011 | 5 |
 
 The model's envelope is 10 mV to 15 mV larger and 0.01 ns to 0.07 ns narrower than the pulse
 bench's at the same code (the pulse bench's figures are those of the README).
@@ -94,15 +101,15 @@ the shaper outputs rest on their W = 0.42 µm, L = 1 µm rest devices (about 18 
 each pulse leaves its charge on C and the outputs sit at −R times the rest current. The
 8-trigger burst is far from steady state: PU climbs towards about 1 V above VCM over
 microseconds while the pulse shrinks. The model's steady state with RSTEN at 0 is printed as
-`residual_off_steady_model_mv` (36 mV at tt) and is not compared with the circuit.
+`residual_off_steady_model_mv` (36.6 mV at tt) and is not compared with the circuit.
 
-At the fast corners the first pulse of the burst matches the circuit (area 0.594 V·ns
-against 0.594 V·ns at ff_hot), but the circuit's pulses widen faster along the burst (1.07 ns
-to 1.20 ns against 1.08 ns to 1.17 ns at ff_hot), so the model's residual falls 1.6% to 3.4%
-short by the last window. Part of this is the drift of T and the bias lines over the burst,
-which the model's two-trigger block run does not see. Tables taken from every period of a
-9-trigger block run cut the error to 0.39 mV at ff_hot and 1.25 mV at ff_cold, at three times
-the bench's run time, and were not kept.
+The error that is left is largest at ss_cold, where the model's residual with RSTEN at 0 is
+1.7% high. In a scratch run of the whole circuit that saved PU and PD, the table along the
+circuit's own PD gave 15 fC more charge in the eighth period than the circuit took (171 fC)
+at ss_cold, and 10 fC more at tt, while PU agreed within 6 fC. The drift of T and the bias lines
+along the burst, which the two-trigger block run does not see, may account for part of it (T's
+top falls by 16 mV over the burst at tt and PB rises by 5 mV), which was not tested with the
+present table.
 
 ## Planted fault
 
@@ -116,5 +123,6 @@ its own agreement by 1.69 mV.
 
 The shaper's current is taken with its outputs held, so it follows the output level but not
 its rate, and it is taken from the second period of a short run, so it misses the drift of T
-and the bias lines along a burst. The two sides share one fitted filter, so a mismatch
+and the bias lines along a burst. Between levels it is a monotone cubic, which assumes the
+current is smooth on the scale of the steps. The two sides share one fitted filter, so a mismatch
 between RP and RN or CP and CN is not modelled.
