@@ -81,8 +81,8 @@ residual is the project's measurement (largest |OUTP − OUTN| from 9 ns after e
 | ff_cold | 0.0065 | 0.0062 | 40.54 | 40.70 | 0.164 | 100.4 | 1.23 |
 
 The specification's limit on the error is 0.5 mV, so the model meets it at all five corners.
-The line rejection's stretch goal is 15 dB, met everywhere by a wide margin. The jitter is the jitter bench's own .noise estimate and agrees
-with that bench.
+The line rejection's stretch goal is 15 dB, met everywhere by a wide margin. The jitter is the
+jitter bench's own .noise estimate and agrees with that bench.
 
 | Corner | Amplitude, model (mV) | Width, model (ns) | Code |
 |---|---|---|---|
@@ -124,5 +124,7 @@ its own agreement by 1.69 mV.
 The shaper's current is taken with its outputs held, so it follows the output level but not
 its rate, and it is taken from the second period of a short run, so it misses the drift of T
 and the bias lines along a burst. Between levels it is a monotone cubic, which assumes the
-current is smooth on the scale of the steps. The two sides share one fitted filter, so a mismatch
-between RP and RN or CP and CN is not modelled.
+current is smooth on the scale of the steps. The filter's small-signal run loads the outputs
+with the mixer quad alone, without the test mux's input gates that the whole circuit carries.
+The two sides share one fitted filter, so a mismatch between RP and RN or CP and CN is not
+modelled.
