@@ -89,6 +89,13 @@ xload outp outn vmixer 0 mixquad
 xbiasr en nbr pbr vrefr refr refr vdd 0 tp_bias
 xcore 0 clamp clampb rs rsb en nbr pbr vcm outp outn vdd 0 tp_core
 
+* the test mux and detector on its outputs, off as in mission mode
+vtest test 0 0
+xmux outp outn vcm test 0 0 pt dp dn holdp holdn atp atn vdd 0 tp_tmux
+xhold dp dn test 0 nbr pt vcm holdp holdn vdd 0 tp_peakhold
+xloadatp atp 0 testload
+xloadatn atn 0 testload
+
 * T loaded by a second drawn core with its pair and clamps open, and the top level's wire estimates
 xcoret t 0 vdd 0 vdd en nb pb vcm outpt outnt vdd 0 tp_core
 xloadt outpt outnt vmixer 0 mixquad
@@ -151,6 +158,19 @@ vclampb clampb 0 0
 xcore 0 clamp clampb rs rsb en nb pb vcm outp outn vdd 0 pu pd tp_core_probe
 vmixer vmixer 0 {{vdd}}
 xload outp outn vmixer 0 mixquad
+
+* the outputs' other loads in the whole circuit: the test mux and detector, off as in mission
+* mode, and the top level's wire estimates
+vtest test 0 0
+xmux outp outn vcm test 0 0 pt dp dn holdp holdn atp atn vdd 0 tp_tmux
+xhold dp dn test 0 nb pt vcm holdp holdn vdd 0 tp_peakhold
+xloadatp atp 0 testload
+xloadatn atn 0 testload
+cwoutp outp 0 30f
+cwoutn outn 0 30f
+cwpt pt 0 20f
+cwvcm vcm 0 60f
+
 ip 0 outp dc 0 ac 0.5
 in 0 outn dc 0 ac 0.5 180
 inodep 0 pu dc 0 ac 0.5
