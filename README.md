@@ -52,8 +52,8 @@ netlist by the specification. The model rows compare the Python model with that 
 | Bias loop phase margin (°, own row) | ≥ 60 | 79.3 | 85.3 | 80.6 | 79.2 | 79.2 | schematic | met |
 | Peak-hold loop phase margin (°, own row) | ≥ 60 | 93.8 | 96.9 | 98.6 | 87.5 | 86.9 | schematic | met |
 | Jitter, estimate from .noise (ps, stretch) | ≤ 2 | 1.24 | 1.51 | 1.62 | 2.58 | 1.23 | tp_shaper schematic | missed, printed |
-| Model against the circuit, residual with RSTEN at 1 and at 0, larger error (mV) | ≤ 0.5 | 0.186 | 0.296 | 0.237 | 0.101 | 0.164 | model and extracted core | met |
-| Residual window's 100 MHz line below the pulse train's (dB, stretch) | ≥ 15 | 96.9 | 95.2 | 91.3 | 99.5 | 100.4 | model | met, printed |
+| Model against the circuit, residual with RSTEN at 1 and at 0, larger error (mV) | ≤ 0.5 | 0.309 | 0.356 | 0.286 | 0.051 | 0.040 | model and extracted core | met |
+| Residual window's 100 MHz line below the pulse train's (dB, stretch) | ≥ 15 | 97.0 | 95.3 | 90.9 | 99.6 | 100.5 | model | met, printed |
 
 Every figure above comes from `signoff run` on `signoff/tidypulse.toml` and
 `signoff/tp_core.toml`, as `.ci/run` ran them on a clean clone of this design (verdicts
@@ -66,7 +66,7 @@ every corner are in `doc/reset_switch.md`.
 
 The two model rows come from `signoff sim signoff/tidypulse.toml model` at each corner on the
 same netlists, not yet from a whole `signoff run`. The model meets its agreement at all five
-corners, with the largest error at ss_cold. The model, its parameters and its agreement at each
+corners, with the largest error (0.356 mV) at ss_cold. The model, its parameters and its agreement at each
 corner are described in `doc/model.md`.
 
 Rows marked "own row" are the project's, added from the design review. The residual is

@@ -161,16 +161,18 @@ pending list.
 | those copies gave 15% more charge than the core in the whole circuit, and the residual came out 2.6 mV high | each copy had a bias of its own, and the pulse kicks NB by about 100 mV, more on a bare bias than on the shared lines | the copies take T, NB and PB through followers of the pulse path's own lines (error 0.001 mV at tt) |
 | C_pu fitted as 0.05 pF at ff_cold against about 0.3 pF at the other corners, and the fast corners' errors changed sign with it | the output-side runs alone set C + C_out and C_out + C_pu well but split C_out from C_pu only weakly | a fourth run drives PU and PD themselves, on the drawn core with those nodes brought out (C_pu 0.28 pF to 0.31 pF at every corner) |
 | model 0.52 mV below the circuit at ff_hot and 1.39 mV at ff_cold with RSTEN at 0 | PD ends 0.55 V below VCM at ff_cold, where its sink runs out of headroom and the junctions of the clamps, whose body is VCM, start to conduct; the table's 0.15 V steps with straight lines between them overstated the current there, so by the eighth trigger the model's PD took 39 fC in the period where the circuit took 98 fC | PU and PD held at levels of their own, in 25 mV steps where the current bends, and resampled by a monotone cubic (third attempt below) |
+| model envelope 10 mV to 15 mV larger and 0.01 ns to 0.07 ns narrower than the pulse bench's | the filter's small-signal run loaded the outputs with the mixer quad alone, without the test mux's input gates and the top level's 30 fF wire estimates, 58 fF of the 0.21 pF on each output | both added to the filter run, and the test mux and detector to the core that shows the release (fourth attempt below) |
 | the steady state with RSTEN at 0 did not converge in a general root search | the period map bends where PU runs out of headroom near 1 V above VCM | steps that sum the series of the linearised map, limited to 0.1 V each |
 
-The agreement at the fast corners took three attempts. Each figure is `residual_error_mv` of
+The agreement at the fast corners took four attempts. Each figure is `residual_error_mv` of
 `signoff sim signoff/tidypulse.toml model --corner CORNER --samples 0` on the extracted core.
 
-| Attempt | Shaper current table | ff_hot (mV) | ff_cold (mV) | Outcome |
+| Attempt | Change | ff_hot (mV) | ff_cold (mV) | Outcome |
 |---|---|---|---|---|
 | 1 | 14 levels from −0.6 V to 1.35 V in 0.15 V steps, the same for PU and PD, straight lines between levels, second period of the block run | 0.519 | 1.389 | missed; rerun at ff_cold with the test mux and the fourth detector on the outputs, 1.385 mV |
 | 2 | as the first, with one table for every period of a 9-trigger block run | 0.39 | 1.25 | missed, at three times the run time, and not kept; the drift of T and the bias lines was not the main cause |
-| 3 | PU from −0.3 V to 1.35 V and PD from 0.3 V to −0.65 V, 14 levels each, in steps down to 25 mV where the current bends, resampled along the level by a monotone cubic | 0.101 | 0.164 | met, at the first attempt's run time |
+| 3 | PU from −0.3 V to 1.35 V and PD from 0.3 V to −0.65 V, 14 levels each, in steps down to 25 mV where the current bends, resampled along the level by a monotone cubic | 0.101 | 0.164 | met, at the first attempt's run time; replaced by the fourth |
+| 4 | as the third, with the outputs loaded in the filter run as in the whole circuit | 0.051 | 0.040 | met, kept |
 
 The cause was found with a scratch run of the whole circuit at ff_cold with RSTEN at 0 that
 saved PU and PD. The shaper's charge in each period, taken from those nodes through the fitted
@@ -178,11 +180,22 @@ network, agreed with the first attempt's table along the circuit's own PU within
 period. On PD the two parted from the fourth period on, and by the eighth the table gave −39 fC
 against the circuit's −98 fC. The third attempt's table gives −101 fC.
 
-The third attempt's error at the other corners is 0.186 mV at tt, 0.296 mV at ss_cold and
-0.237 mV at ss_hot, against 0.031 mV, 0.005 mV and 0.033 mV with the first. These are within
-the limit but larger. Along the circuit's own PD the third attempt's table gives 10 fC (tt) and
-15 fC (ss_cold) more charge in the eighth period than the circuit takes, which is not yet
-explained. The first attempt's table was not examined in the same way at those corners.
+The other corners got worse, though they stay within the limit:
+
+| Attempt | tt (mV) | ss_cold (mV) | ss_hot (mV) |
+|---|---|---|---|
+| 1 | 0.031 | 0.005 | 0.033 |
+| 3 | 0.186 | 0.296 | 0.237 |
+| 4 | 0.309 | 0.356 | 0.286 |
+
+At these corners the model's residual with RSTEN at 0 is high. Along the circuit's own PD the
+third attempt's table gives 10 fC (tt) and 15 fC (ss_cold) more charge in the eighth period
+than the circuit takes, against 3 fC at ff_cold, in step with how far T's top falls along the
+burst (11 mV, 15 mV and 7 mV). The model takes T from the second period of its block run, and
+tables from every period were the second attempt, at three times the run time. The fourth
+attempt's extra output load raises the model's residual a little at every corner. The first
+attempt's table was not examined along the circuit's PD at tt or ss_cold, so how much of its
+agreement there came from errors that cancelled is not known.
 
 ## Benches
 

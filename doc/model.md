@@ -34,9 +34,9 @@ reset.
 
 Beside the integrated model the bench prints the closed forms at the corner: the voltage that
 the reset leaves on C (`reset_left_uv`, 0.05 µV at tt), the release's differential step
-(`release_step_uv`, 7.6 µV, against 8.0 µV that the integrated model leaves in the window) and
+(`release_step_uv`, 7.5 µV, against 7.8 µV that the integrated model leaves in the window) and
 the tail that a plain first-order high pass of R·C would leave at 9 ns in steady state with
-RSTEN at 0 (`first_order_off_tail_mv`, −26.9 mV, against 36.6 mV from the two-node model). These
+RSTEN at 0 (`first_order_off_tail_mv`, −27.0 mV, against 36.8 mV from the two-node model). These
 come from the tt run of the agreement table below.
 
 ## Parameters
@@ -49,8 +49,8 @@ core as the configuration extracts it and the other blocks from their schematics
 | Width code | the code search of the residual bench, on the whole circuit | 3 |
 | Shaper current i(t, v) | pulse path (tp_bias, tp_vcmbuf, tp_trigen, tp_swctl, one drawn core loading T) driving 14 copies of the drawn core whose PU and PD are brought out and held at VCM + v, PU from −0.3 V to 1.35 V and PD from 0.3 V to −0.65 V, in 0.15 V steps where the current is smooth and down to 25 mV where it bends; T, NB and PB reach the copies through ideal followers; the table is resampled along v by a monotone cubic at 5 mV | 344 µA (PU) and 381 µA (PD) at v = 0 |
 | Clamp open, RS close, CLAMP close, RS release | the same run, crossings of VDD/2 in the second period | 0.77, 4.02, 4.06, 7.75 ns |
-| Release charge q of each side | the same run, a drawn core with T held low: its output at 9 ns, referred back through the model's own network | −41.6 fC |
-| R, C, C_out, C_pu, rest conductance, R_clamp, R_on | small-signal run of the drawn core with its bias, VCM buffer and mixer load: a differential current into OUTP and OUTN with the clamps closed, open, and with the pair closed, and into PU and PD with everything open; one least-squares fit of all four (worst error 0.41%) | 835 Ω, 6.17 pF, 0.157 pF, 0.298 pF, 18.4 kΩ, 21.8 Ω, 21.9 Ω |
+| Release charge q of each side | the same run, a drawn core with T held low and the test mux and detector on its outputs: its output at 9 ns, referred back through the model's own network | −41.8 fC |
+| R, C, C_out, C_pu, rest conductance, R_clamp, R_on | small-signal run of the drawn core with its bias, VCM buffer, mixer load, the test mux and detector (off, as in mission mode) and the top level's wire estimates: a differential current into OUTP and OUTN with the clamps closed, open, and with the pair closed, and into PU and PD with everything open; one least-squares fit of all four (worst error 0.42%) | 835 Ω, 6.17 pF, 0.215 pF, 0.298 pF, 18.4 kΩ, 21.9 Ω, 21.9 Ω |
 | Stage noise and slope | the stages of the jitter bench's deck (a .noise estimate, as that bench says), at width code 3 | 1.24 ps in quadrature |
 
 The pulse path feeds T, NB and PB to the copies through followers because each pulse kicks
@@ -74,11 +74,11 @@ residual is the project's measurement (largest |OUTP − OUTN| from 9 ns after e
 
 | Corner | Residual, RSTEN 1, model (mV) | circuit (mV) | Residual, RSTEN 0, model (mV) | circuit (mV) | Error (mV) | Line rejection (dB) | Jitter, model (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0080 | 0.0071 | 25.26 | 25.07 | 0.186 | 96.9 | 1.24 |
-| ss_cold | 0.0066 | 0.0024 | 18.01 | 17.71 | 0.296 | 95.2 | 1.51 |
-| ss_hot | 0.0116 | 0.0336 | 13.74 | 13.50 | 0.237 | 91.3 | 1.62 |
-| ff_hot | 0.0068 | 0.0067 | 31.42 | 31.52 | 0.101 | 99.5 | 2.58 |
-| ff_cold | 0.0065 | 0.0062 | 40.54 | 40.70 | 0.164 | 100.4 | 1.23 |
+| tt | 0.0078 | 0.0071 | 25.38 | 25.07 | 0.309 | 97.0 | 1.24 |
+| ss_cold | 0.0065 | 0.0024 | 18.07 | 17.71 | 0.356 | 95.3 | 1.51 |
+| ss_hot | 0.0119 | 0.0336 | 13.79 | 13.50 | 0.286 | 90.9 | 1.62 |
+| ff_hot | 0.0067 | 0.0067 | 31.57 | 31.52 | 0.051 | 99.6 | 2.58 |
+| ff_cold | 0.0063 | 0.0062 | 40.74 | 40.70 | 0.040 | 100.5 | 1.23 |
 
 The specification's limit on the error is 0.5 mV, so the model meets it at all five corners.
 The line rejection's stretch goal is 15 dB, met everywhere by a wide margin. The jitter is the
@@ -86,14 +86,15 @@ jitter bench's own .noise estimate and agrees with that bench.
 
 | Corner | Amplitude, model (mV) | Width, model (ns) | Code |
 |---|---|---|---|
-| tt | 461 | 1.002 | 3 |
-| ss_cold | 370 | 0.888 | 1 |
-| ss_hot | 361 | 0.944 | 1 |
-| ff_hot | 544 | 1.011 | 3 |
-| ff_cold | 561 | 1.011 | 5 |
+| tt | 444 | 1.031 | 3 |
+| ss_cold | 351 | 0.928 | 1 |
+| ss_hot | 342 | 0.989 | 1 |
+| ff_hot | 527 | 1.032 | 3 |
+| ff_cold | 545 | 1.029 | 5 |
 
-The model's envelope is 10 mV to 15 mV larger and 0.01 ns to 0.07 ns narrower than the pulse
-bench's at the same code (the pulse bench's figures are those of the README).
+The model's envelope lies within 7 mV and 0.03 ns of the pulse bench's at the same code. It is
+smaller at every corner and narrower at all but ff_cold (the pulse bench's figures are those of
+the README).
 
 With RSTEN at 1 the pair and clamps remove the pulse's charge, so the window holds only the
 release's step, which lands on both sides alike and leaves a few microvolts. With RSTEN at 0
@@ -101,15 +102,16 @@ the shaper outputs rest on their W = 0.42 µm, L = 1 µm rest devices (about 18 
 each pulse leaves its charge on C and the outputs sit at −R times the rest current. The
 8-trigger burst is far from steady state: PU climbs towards about 1 V above VCM over
 microseconds while the pulse shrinks. The model's steady state with RSTEN at 0 is printed as
-`residual_off_steady_model_mv` (36.6 mV at tt) and is not compared with the circuit.
+`residual_off_steady_model_mv` (36.8 mV at tt) and is not compared with the circuit.
 
-The error that is left is largest at ss_cold, where the model's residual with RSTEN at 0 is
-1.7% high. In a scratch run of the whole circuit that saved PU and PD, the table along the
-circuit's own PD gave 15 fC more charge in the eighth period than the circuit took (171 fC)
-at ss_cold, and 10 fC more at tt, while PU agreed within 6 fC. The drift of T and the bias lines
-along the burst, which the two-trigger block run does not see, may account for part of it (T's
-top falls by 16 mV over the burst at tt and PB rises by 5 mV), which was not tested with the
-present table.
+The error that is left is largest at ss_cold and tt, where the model's residual with RSTEN
+at 0 is 2.0% and 1.2% high. In scratch runs of the whole circuit that saved PU and PD, the
+table along the circuit's own PD gave 15 fC more charge in the eighth period than the circuit
+took (171 fC) at ss_cold, 10 fC more at tt and 3 fC more at ff_cold, while PU agreed within
+6 fC. The excess grows with the drift of T along the burst, which the two-trigger block run
+does not see: T's top falls by 15 mV, 11 mV and 7 mV from the second period to the eighth at
+those corners, and T drives the gate of PD's pulse switch. The model's T is that of the
+second period, which matches the circuit's within 2 mV.
 
 ## Planted fault
 
@@ -124,7 +126,5 @@ its own agreement by 1.69 mV.
 The shaper's current is taken with its outputs held, so it follows the output level but not
 its rate, and it is taken from the second period of a short run, so it misses the drift of T
 and the bias lines along a burst. Between levels it is a monotone cubic, which assumes the
-current is smooth on the scale of the steps. The filter's small-signal run loads the outputs
-with the mixer quad alone, without the test mux's input gates that the whole circuit carries.
-The two sides share one fitted filter, so a mismatch between RP and RN or CP and CN is not
+current is smooth on the scale of the steps. The two sides share one fitted filter, so a mismatch between RP and RN or CP and CN is not
 modelled.
