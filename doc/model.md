@@ -106,7 +106,7 @@ microseconds while the pulse shrinks. The model's steady state with RSTEN at 0 i
 
 The error that is left is largest at ss_cold and tt, where the model's residual with RSTEN
 at 0 is 2.0% and 1.2% high. In scratch runs of the whole circuit that saved PU and PD, the
-table along the circuit's own PD gave 15 fC more charge in the eighth period than the circuit
+third attempt's table (see the Model section of Design failures) along the circuit's own PD gave 15 fC more charge in the eighth period than the circuit
 took (171 fC) at ss_cold, 10 fC more at tt and 3 fC more at ff_cold, while PU agreed within
 6 fC. The excess grows with the drift of T along the burst, which the two-trigger block run
 does not see: T's top falls by 15 mV, 11 mV and 7 mV from the second period to the eighth at
@@ -126,5 +126,5 @@ its own agreement by 1.69 mV.
 The shaper's current is taken with its outputs held, so it follows the output level but not
 its rate, and it is taken from the second period of a short run, so it misses the drift of T
 and the bias lines along a burst. Between levels it is a monotone cubic, which assumes the
-current is smooth on the scale of the steps. The two sides share one fitted filter, so a mismatch between RP and RN or CP and CN is not
-modelled.
+current is smooth on the scale of the steps. The two sides share one fitted filter, so a
+mismatch between RP and RN or CP and CN is not modelled.
