@@ -8,7 +8,8 @@ pulse a matched pair of nfet_01v8 switches shorts the two filter resistors while
 clamps hold the shaper outputs on their rails. The pair releases before the next trigger,
 and its charge injection lands on both wires alike. The main figure is the differential
 residual from 9 ns after each trigger to the next, which becomes carrier feedthrough in
-the double-balanced mixer that follows.
+the double-balanced mixer that follows. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
 TRIG ──► tp_trigen ──T──► tp_core (tp_shaper ─PU,PD─► tp_dcblock) ──► OUTP, OUTN ──► mixer gates
@@ -101,7 +102,8 @@ rerun).
 The project needs the sign-off command `signoff`, which is installed on the machine and
 judges the design against the specification's limits. Its last line is the verdict, and
 only SIGNOFF PASS is signed off (SIGNOFF OPEN means that every failure is on the pending
-list in `signoff/pending`). It also needs ngspice, xschem, Magic and the sky130A PDK under
+list in `signoff/pending`). It also needs ngspice, xschem, Magic, KLayout, Icarus Verilog,
+Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, and the sky130A PDK under
 PDK_ROOT.
 
 | Command | What it does |
@@ -113,6 +115,9 @@ PDK_ROOT.
 | `make core-timing` | takes one period of tp_core's inputs from the whole circuit at each corner, into `benches/core_timing.json` |
 | `make switch-report` | the reset pair's threshold, overdrive and on resistance at every corner, into `doc/reset_switch.md` |
 | `make crossings` | the crossing runs outside CI, into `doc/crossings.md` |
+| `make seq` | the self-checking bench and reset test of tp_selftest in Icarus |
+| `make flow` | tp_selftest through the stock OpenROAD flow on sky130hd, with a picture of the routed block in `doc/tp_selftest_routed.png` |
+| `make datasheet` | the tables and plots of `doc/datasheet.md` from the last `signoff run` of both configurations in `build/signoff/` |
 
 ## Ports
 
