@@ -10,6 +10,7 @@ import numpy as np
 
 from tidypulse.bench import (CM_TOLERANCE, ROOT, command_bench, edges, fail, figure, load_run,
                              main_guard, run_deck, value_before)
+from tidypulse.measure import MeasurementError
 
 SOURCES = ["rtl/tp_selftest.sv", "benches/include/tp_selftest_cosim.sv"]
 PEAK_TOLERANCE = 0.10
@@ -18,6 +19,8 @@ PERIOD = 10e-9
 FIRST_TRIGGER = 5e-9
 LENGTH = 32
 READ_SPAN = 1e-9
+FOLLOW_SPAN = 0.5e-9
+FOLLOW_STEP = 5e-12
 REVERSAL_LIMIT = 20e-12
 REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!$")
 
@@ -50,6 +53,7 @@ vphclr phclrbit 0 dc 0
 """
 
 PEAKS = ("positive", "negative", "negative_open")
+CHECKS = [name for name, *_ in PLAN] + ["reset_pair"]
 
 PINS = " ".join(f"v({node})" for node in (
     "trig", "outp", "outn", "atp", "atn", "xdut.vcm", "test", "sel1", "sel0", "rsten", "phclr",
@@ -79,14 +83,36 @@ wrdata selftest.txt {pins}
 
 
 def verdicts(held, true, vcm):
-    """Whether each window's held value lies in its range, all ranges taken from the same run."""
+    """Whether each window's held value lies in its range, all ranges taken from the same run.
+
+    The zero and negative windows may stray from their true values by 10% of the true positive
+    peak, the detector's accuracy at full scale. The reset pair passes its check when the negative
+    peak held with RSTEN at 0 exceeds the one held with RSTEN at 1.
+    """
+    allowance = PEAK_TOLERANCE * true["positive"]
     inside = {
-        "zero": abs(held["zero"]) <= PEAK_TOLERANCE * true["positive"],
+        "zero": abs(held["zero"]) <= allowance,
+        "positive": abs(held["positive"] - true["positive"]) <= allowance,
+        "negative": abs(held["negative"] - true["negative"]) <= allowance,
+        "negative_open": abs(held["negative_open"] - true["negative_open"]) <= allowance,
         "dc": abs(held["dc"] - vcm) <= CM_TOLERANCE,
+        "reset_pair": held["negative_open"] > held["negative"],
     }
-    for name in PEAKS:
-        inside[name] = abs(held[name] - true[name]) <= PEAK_TOLERANCE * true[name]
-    return {name: inside[name] for name, *_ in PLAN}
+    return {name: inside[name] for name in CHECKS}
+
+
+def followed_peak(time, wave, span=FOLLOW_SPAN):
+    """Largest mean of a waveform over any interval of the given span.
+
+    The detector follows the 1 ns pulse but not the 0.3 ns spike at the RS close, so the true
+    negative peak is taken after this mean.
+    """
+    if time[-1] - time[0] < span:
+        raise MeasurementError(f"a record of {(time[-1] - time[0]) * 1e9:.3f} ns is shorter than the span")
+    grid = np.arange(time[0], time[-1], FOLLOW_STEP)
+    count = int(round(span / FOLLOW_STEP))
+    kernel = np.ones(count) / count
+    return float(np.max(np.convolve(np.interp(grid, time, wave), kernel, mode="valid")))
 
 
 def compile_sequencer(folder):
@@ -167,7 +193,7 @@ def evaluate(folder):
     if np.max(waves["v(donebit)"]) < 0.5 or np.any(clears > strobes):
         fail("the sequencer did not clear, strobe and finish in order")
 
-    held, true = {}, {}
+    held, true, spike = {}, {}, {}
     for (name, *levels), clear, strobe in zip(PLAN, clears, strobes):
         end = strobe - READ_SPAN
         pins = [value_before(time, waves[f"v({pin})"], end, READ_SPAN) > vdd / 2
@@ -177,7 +203,11 @@ def evaluate(folder):
         held[name] = value_before(time, held_wave, end, READ_SPAN)
         if name in PEAKS:
             span = (time >= clear) & (time <= end)
-            true[name] = float(np.max(-diff[span] if name.startswith("negative") else diff[span]))
+            if name == "positive":
+                true[name] = float(np.max(diff[span]))
+            else:
+                spike[name] = float(np.max(-diff[span]))
+                true[name] = followed_peak(time[span], -diff[span])
         if name == "dc":
             vcm = value_before(time, waves["v(xdut.vcm)"], end, READ_SPAN)
 
@@ -188,11 +218,13 @@ def evaluate(folder):
         if name in PEAKS:
             figure(f"true_{name}_mv", true[name] * 1e3)
             figure(f"error_{name}_pct", (held[name] - true[name]) / true[name] * 100)
+        if name in spike:
+            figure(f"spike_{name}_mv", spike[name] * 1e3)
     figure("vcm_mv", vcm * 1e3)
     figure("errors", sum(not ok for ok in inside.values()))
-    for name, *_ in PLAN:
+    for name in CHECKS:
         if not inside[name]:
-            print(f"note: window {name} outside its range", file=sys.stderr)
+            print(f"note: check {name} failed", file=sys.stderr)
 
 
 if __name__ == "__main__":
