@@ -19,7 +19,7 @@ eoutp outp 0 vol='v(vcm) + 0.125'
 eoutn outn 0 vol='v(vcm) - 0.125'
 
 xmux outp outn vcm test sel1 sel0 pt dp dn gp gn atp atn vdd 0 tp_tmux
-xhold dp dn test phclr nb pt vcm holdp holdn vdd 0 tp_peakhold
+xhold dp dn test phclr sel1 sel0 nb pt vcm holdp holdn vdd 0 tp_peakhold
 cwdp dp 0 10f
 cwdn dn 0 10f
 cwholdp holdp 0 10f

@@ -16,7 +16,7 @@ xcore T CLAMP CLAMPB RS RSB EN NB PB VCM OUTP OUTN VDD VSS tp_core
 
 * test path
 xmux OUTP OUTN VCM TEST SEL1 SEL0 PT DP DN HOLDP HOLDN ATP ATN VDD VSS tp_tmux
-xhold DP DN TEST PHCLR NB PT VCM HOLDP HOLDN VDD VSS tp_peakhold
+xhold DP DN TEST PHCLR SEL1 SEL0 NB PT VCM HOLDP HOLDN VDD VSS tp_peakhold
 
 * wire estimates between blocks
 cwt T VSS 20f

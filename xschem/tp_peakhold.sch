@@ -8,6 +8,8 @@ C {ipin.sym} 60 -520 0 0 {name=p1 lab=DP}
 C {ipin.sym} 60 -480 0 0 {name=p2 lab=DN}
 C {ipin.sym} 60 -440 0 0 {name=p3 lab=TEST}
 C {ipin.sym} 60 -400 0 0 {name=p4 lab=PHCLR}
+C {ipin.sym} 60 -600 0 0 {name=p12 lab=SEL1}
+C {ipin.sym} 60 -560 0 0 {name=p13 lab=SEL0}
 C {ipin.sym} 60 -360 0 0 {name=p5 lab=NB}
 C {opin.sym} 60 -320 0 0 {name=p6 lab=PT}
 C {ipin.sym} 60 -280 0 0 {name=p7 lab=VCM}
@@ -522,7 +524,7 @@ C {lab_pin.sym} 2360 1640 0 0 {name=l225 lab=ARMEDB}
 C {lab_pin.sym} 2400 1670 0 0 {name=l226 lab=VSS}
 C {lab_pin.sym} 2400 1640 0 0 {name=l227 lab=VSS}
 T {steering off until armed} 2420 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1880 0 0 {name=MST W=48 L=0.5 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 1880 0 0 {name=MST W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -530,7 +532,7 @@ C {lab_pin.sym} 320 1850 0 0 {name=l228 lab=ST}
 C {lab_pin.sym} 280 1880 0 0 {name=l229 lab=STG}
 C {lab_pin.sym} 320 1910 0 0 {name=l230 lab=VSS}
 C {lab_pin.sym} 320 1880 0 0 {name=l231 lab=VSS}
-T {4.8x nl, 290 uA, sets the step} 340 1810 0 0 0.2 0.2 {}
+T {0.8x nl, 48 uA, the step of the crossed and zero modes} 340 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 1880 0 0 {name=MHT W=5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -662,3 +664,84 @@ C {lab_pin.sym} 2360 2120 0 0 {name=l290 lab=TD}
 C {lab_pin.sym} 2400 2150 0 0 {name=l291 lab=VSS}
 C {lab_pin.sym} 2400 2120 0 0 {name=l292 lab=VSS}
 T {delay inverter, minimum} 2420 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2360 0 0 {name=MSTF W=40 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 2330 0 0 {name=l291 lab=ST}
+C {lab_pin.sym} 280 2360 0 0 {name=l292 lab=STF}
+C {lab_pin.sym} 320 2390 0 0 {name=l293 lab=VSS}
+C {lab_pin.sym} 320 2360 0 0 {name=l294 lab=VSS}
+T {4x nl, 240 uA more in the straight mode, sets its step} 340 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 2360 0 0 {name=MSFP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 580 2330 0 0 {name=l295 lab=STF}
+C {lab_pin.sym} 540 2360 0 0 {name=l296 lab=FAST}
+C {lab_pin.sym} 580 2390 0 0 {name=l297 lab=STG}
+C {lab_pin.sym} 580 2360 0 0 {name=l298 lab=VSS}
+T {passes stg in the straight mode} 600 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2360 0 0 {name=MSFZ W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 840 2330 0 0 {name=l299 lab=STF}
+C {lab_pin.sym} 800 2360 0 0 {name=l300 lab=FASTB}
+C {lab_pin.sym} 840 2390 0 0 {name=l301 lab=VSS}
+C {lab_pin.sym} 840 2360 0 0 {name=l302 lab=VSS}
+T {holds the extra tail off otherwise} 860 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2360 0 0 {name=MFNp0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1100 2330 0 0 {name=l303 lab=VDD}
+C {lab_pin.sym} 1060 2360 0 0 {name=l304 lab=SEL1}
+C {lab_pin.sym} 1100 2390 0 0 {name=l305 lab=MFN_Q}
+C {lab_pin.sym} 1100 2360 0 0 {name=l306 lab=VDD}
+T {nor, 2x for the stack} 1120 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 2360 0 0 {name=MFNp1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1360 2330 0 0 {name=l307 lab=MFN_Q}
+C {lab_pin.sym} 1320 2360 0 0 {name=l308 lab=SEL0}
+C {lab_pin.sym} 1360 2390 0 0 {name=l309 lab=FAST}
+C {lab_pin.sym} 1360 2360 0 0 {name=l310 lab=VDD}
+T {nor, 2x for the stack} 1380 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2360 0 0 {name=MFNn0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 2330 0 0 {name=l311 lab=FAST}
+C {lab_pin.sym} 1580 2360 0 0 {name=l312 lab=SEL1}
+C {lab_pin.sym} 1620 2390 0 0 {name=l313 lab=VSS}
+C {lab_pin.sym} 1620 2360 0 0 {name=l314 lab=VSS}
+T {nor} 1640 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 2360 0 0 {name=MFNn1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1880 2330 0 0 {name=l315 lab=FAST}
+C {lab_pin.sym} 1840 2360 0 0 {name=l316 lab=SEL0}
+C {lab_pin.sym} 1880 2390 0 0 {name=l317 lab=VSS}
+C {lab_pin.sym} 1880 2360 0 0 {name=l318 lab=VSS}
+T {nor} 1900 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 2360 0 0 {name=MFIp W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2140 2330 0 0 {name=l319 lab=VDD}
+C {lab_pin.sym} 2100 2360 0 0 {name=l320 lab=FAST}
+C {lab_pin.sym} 2140 2390 0 0 {name=l321 lab=FASTB}
+C {lab_pin.sym} 2140 2360 0 0 {name=l322 lab=VDD}
+T {inverter, minimum} 2160 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 2360 0 0 {name=MFIn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2400 2330 0 0 {name=l323 lab=FASTB}
+C {lab_pin.sym} 2360 2360 0 0 {name=l324 lab=FAST}
+C {lab_pin.sym} 2400 2390 0 0 {name=l325 lab=VSS}
+C {lab_pin.sym} 2400 2360 0 0 {name=l326 lab=VSS}
+T {inverter, minimum} 2420 2290 0 0 0.2 0.2 {}
