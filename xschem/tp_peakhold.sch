@@ -524,7 +524,7 @@ C {lab_pin.sym} 2360 1640 0 0 {name=l225 lab=ARMEDB}
 C {lab_pin.sym} 2400 1670 0 0 {name=l226 lab=VSS}
 C {lab_pin.sym} 2400 1640 0 0 {name=l227 lab=VSS}
 T {steering off until armed} 2420 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1880 0 0 {name=MST W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 1880 0 0 {name=MST W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -532,7 +532,7 @@ C {lab_pin.sym} 320 1850 0 0 {name=l228 lab=ST}
 C {lab_pin.sym} 280 1880 0 0 {name=l229 lab=STG}
 C {lab_pin.sym} 320 1910 0 0 {name=l230 lab=VSS}
 C {lab_pin.sym} 320 1880 0 0 {name=l231 lab=VSS}
-T {0.8x nl, 48 uA, the step of the crossed and zero modes} 340 1810 0 0 0.2 0.2 {}
+T {0.4x nl, 24 uA, the step of the crossed and zero modes} 340 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 1880 0 0 {name=MHT W=5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -664,7 +664,7 @@ C {lab_pin.sym} 2360 2120 0 0 {name=l290 lab=TD}
 C {lab_pin.sym} 2400 2150 0 0 {name=l291 lab=VSS}
 C {lab_pin.sym} 2400 2120 0 0 {name=l292 lab=VSS}
 T {delay inverter, minimum} 2420 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2360 0 0 {name=MSTF W=40 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 2360 0 0 {name=MSTF W=44 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -672,7 +672,7 @@ C {lab_pin.sym} 320 2330 0 0 {name=l291 lab=ST}
 C {lab_pin.sym} 280 2360 0 0 {name=l292 lab=STF}
 C {lab_pin.sym} 320 2390 0 0 {name=l293 lab=VSS}
 C {lab_pin.sym} 320 2360 0 0 {name=l294 lab=VSS}
-T {4x nl, 240 uA more in the straight mode, sets its step} 340 2290 0 0 0.2 0.2 {}
+T {4.4x nl, 266 uA more in the straight mode, sets its step} 340 2290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 2360 0 0 {name=MSFP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
