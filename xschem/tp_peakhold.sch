@@ -745,3 +745,4 @@ C {lab_pin.sym} 2360 2360 0 0 {name=l324 lab=FAST}
 C {lab_pin.sym} 2400 2390 0 0 {name=l325 lab=VSS}
 C {lab_pin.sym} 2400 2360 0 0 {name=l326 lab=VSS}
 T {inverter, minimum} 2420 2290 0 0 0.2 0.2 {}
+T {the steering passes half its tail at zero error, so after arming on a slow input the held value runs on for the chain's lag; the crossed and zero modes only see slow inputs and steer with a twelfth of the tail} 280 2290 0 0 0.2 0.2 {}

@@ -145,8 +145,8 @@ drawn cell, so its schematic carries no wire estimates.
 | tp_shaper | current-starved PU (pulses up) and PD (pulses down), both resting on VCM through equal 60 µm nfet clamps with dummies, lvt pulse switches, and a pfet that cuts the PU mirror's tail as T falls |
 | tp_dcblock | MIM C of four 27 µm units from PU to OUTP and PD to OUTN, 0.7 kΩ res_high_po to VCM, the reset pair in one isolated p-well with its body on VCM, dummies on RSB and decoupling on VCM |
 | tp_vcmbuf | five-transistor OTA buffering VREF onto VCM, with VCM decoupling |
-| tp_tmux | three PMOS input pairs on OUTP/OUTN, OUTN/OUTP and VCM/VCM that select by their tails, and the ATP/ATN output mux |
-| tp_peakhold | one PMOS pair per wire against its own hold node, an NMOS lvt steering pair that moves the hold nodes while the input exceeds them, an arming latch, and followers of L = 2 µm driving ATP and ATN; the hold capacitors are cleared while PHCLR is high and parked on VCM while TEST is low, and the clear is held about 25 ns after TEST rises while the bias settles |
+| tp_tmux | three PMOS input pairs on OUTP/OUTN, OUTN/OUTP and VCM/VCM that select by their tails, and the ATP/ATN output mux, whose follower outputs are boosted for about 17 ns after TEST rises so that both pads settle while the detector is still cleared |
+| tp_peakhold | one PMOS pair per wire against its own hold node, an NMOS lvt steering pair that moves the hold nodes while the input exceeds them, an arming latch, and followers of L = 2 µm driving ATP and ATN; the hold capacitors are cleared while PHCLR is high and parked on VCM while TEST is low, and the clear is held about 25 ns after TEST rises while the bias settles; the steering tail is 290 µA in the straight mode and 24 µA in the crossed and zero modes, whose inputs are slow |
 
 ### tp_core layout
 

@@ -124,7 +124,21 @@ extracted, run with `signoff sim` one corner at a time.
 | hold common mode ran up to 0.97 V after TEST rose and clipped the readout | the readout followers (96 µm² of gate each) kicked the hold nodes as the pads slewed, and MS3, with its drain on the mirror diode, copied more than MS1 | followers of 48 µm² at 30 µA, MS3 at half of MS1 |
 | readout 23 mV low with 100 µA follower bias at L 0.5 µm | channel-length modulation across the unequal drain voltages of the two bias sources | bias devices at L 1 µm and 30 µA (5 mV to 6 mV low) |
 | held value 11.4% high with ff devices at 1.62 V, 85 C and low passives (a crossing) | the steering current follows NB, which is highest with low passives, and its idle current grows hot | not mended: the full knee offset brought it to 8.7% but ss_cold to 8.6% low, so the corners kept the margin |
-| the zero (SEL 10) and crossed (SEL 01) modes hold about 120 mV after 32 triggers at tt and still rise by about 1 mV per trigger | the arming latch arms on the kick of the bias settling, and without the knee offset the steering integrates what it passes between pulses; half the knee offset lowered it by 8 mV only | not mended |
+| the zero (SEL 10) and crossed (SEL 01) modes hold about 120 mV after 32 triggers at tt and still rise by about 1 mV per trigger | the arming latch arms on the kick of the bias settling, and without the knee offset the steering integrates what it passes between pulses; half the knee offset lowered it by 8 mV only | see the fifth cut |
+
+## Fifth cut: tp_peakhold and tp_tmux
+
+The fifth attempt keeps the fourth design and mends its zero and crossed modes under the
+self-test sequencer. Figures are from the selftest bench and a scratch deck of the zero and
+crossed windows, with tp_core extracted, run with `signoff sim` at tt.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| the zero window held 119 mV | the readout pads start from what they leaked to while TEST was low (662 mV and 397 mV in the operating point) and slew at 15 mV/ns for up to 100 ns after TEST rises, so the followers' gates carried the slew into the hold nodes after the clear; ATN started lower and kept kicking HOLDN after ATP had settled, the held difference went 6 mV to 9 mV negative and the arming latch set | a pad boost of about 450 µA (MBSP, MBSN) for about 17 ns after TEST rises, ended before the clear, so both pads reach the follower level while the hold nodes are still held (−4.0 mV) |
+| the same boost while PHCLR is high, tried next, held the positive window 3.9% low against 1.3% and left both hold nodes 40 mV to 70 mV below VCM after each clear | the boost ends with PHCLR, which also ends the clear, so the pads relax through the followers into free hold nodes | not kept |
+| the crossed windows held 121 mV and 146 mV against true peaks of 23 mV and 39 mV (RSTEN 1 and 0) | the steering pair passes half its tail at zero error, so once the latch has armed on a slow input the held value runs on at 145 mV/ns for the lag of the gain chain and then creeps, while the chain's output saturates at only −0.35 V; the positive pulse never shows this because its error falls far below zero between pulses | the steering tail follows SEL: 290 µA in the straight mode as before, 24 µA in the crossed and zero modes (45.5 mV and 71.0 mV) |
+| 48 µA in the crossed and zero modes, tried first, held 58.6 mV and 83.7 mV | the same run-on, a sixth as fast | 24 µA |
+| stage-2 loads 1.5 times as long, tried in a scratch deck, lowered the crossed window with RSTEN 0 from 147 mV to 114 mV | more gain shortens the run-on only in proportion | not kept, as it also changes the straight mode's loop |
 
 ## Crossings
 
