@@ -107,39 +107,40 @@ outputs change, after its output events, and the runs below stepped back at most
 
 ### Results
 
-Held values (ATP − ATN) and true peaks in mV, from `signoff sim signoff/tidypulse.toml
-selftest --corner CORNER`, with tp_core extracted and the other blocks from their
-schematics, and tp_peakhold parked on VCM while TEST is low. The sequence takes 5.9 to
-7.3 minutes per corner.
+Held values (ATP − ATN), true peaks and the unfiltered negative spikes in mV, from
+`signoff sim signoff/tidypulse.toml selftest --corner CORNER`, with tp_core extracted and the
+other blocks from their schematics, on the fifth detector (pad boost after TEST rises,
+steering tail of 24 µA in the crossed and zero modes). The sequence takes about 7 minutes
+per corner.
 
 | Window | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| width code | 3 | 1 | 1 | 3 | 5 |
-| zero, held | 103.1 | 69.1 | −9.3 | −3.0 | 79.7 |
-| zero, range (±10% of the positive peak) | 42.9 | 35.5 | 34.2 | 51.2 | 52.8 |
-| positive, held / true | 414.2 / 429.1 | 328.3 / 354.7 | 338.0 / 342.3 | 500.7 / 512.0 | 500.7 / 527.6 |
-| negative with RSTEN 1, held / true | 97.5 / 41.2 | 71.9 / 26.5 | 142.6 / 25.7 | 146.9 / 59.2 | 77.9 / 64.5 |
-| negative with RSTEN 0, held / true | 121.9 / 41.2 | 88.5 / 36.9 | 152.5 / 30.0 | 173.6 / 43.1 | 114.5 / 52.8 |
-| DC check, held / VCM | 594.9 / 593.2 | 534.0 / 530.7 | 535.2 / 532.9 | 652.4 / 648.8 | 654.1 / 656.0 |
-| errors | 3 | 3 | 2 | 2 | 3 |
+| width code | 3 | 1 | not rerun | not rerun | 5 |
+| zero, held | −4.0 | 34.1 | not rerun | not rerun | 30.5 |
+| range of the zero and negative windows (±10% of the positive peak) | 42.9 | 35.5 | not rerun | not rerun | 52.9 |
+| positive, held / true | 422.3 / 429.3 | 335.9 / 354.6 | not rerun | not rerun | 510.8 / 528.5 |
+| negative with RSTEN 1, held / followed true / spike | 45.5 / 23.5 / 41.2 | 34.5 / 18.1 / 26.7 | not rerun | not rerun | 33.5 / 24.5 / 64.4 |
+| negative with RSTEN 0, held / followed true / spike | 71.0 / 38.8 / 41.2 | 51.8 / 34.0 / 37.0 | not rerun | not rerun | 72.8 / 50.3 / 52.9 |
+| DC check, held / VCM | 594.9 / 593.2 | 534.0 / 530.7 | not rerun | not rerun | 654.1 / 655.9 |
+| largest step back of the Icarus shim (ps) | 8.3 | 8.6 | not rerun | not rerun | 0.0 |
+| errors | 0 | 0 | not rerun | not rerun | 0 |
 
-The positive peak is held within 1.2% to 7.4% and the DC check within 3.6 mV at every
-corner. The two negative windows read 72 mV to 174 mV against true peaks of 26 mV to
-65 mV, and the zero reads 69 mV to 103 mV at tt, ss_cold and ff_cold. These are the
-observations on the hold nodes in the same runs:
+RUNS_NOTE
 
-- In the zero window at tt, ss_cold and ff_cold the held difference reaches 43 mV to
-  57 mV within 45 ns of the end of the clear and keeps rising to the strobe (tt: 57 mV at
-  60 ns, 87 mV at 145 ns, 105 mV at the strobe), although both detector inputs are VCM.
-  At ss_hot and ff_hot it stays near zero.
-- In the two negative windows it reaches 47 mV to 119 mV within 45 ns of the end of the
-  clear.
-- The outputs' common mode moves at each pulse. At tt OUTN rises up to 80 mV above VCM
-  and OUTP falls up to 27 mV below it, so each wire on its own strays from VCM by more
-  than the largest OUTN − OUTP (41 mV). Taken wire by wire, the excursions add up to
-  106 mV to 127 mV in the negative window with RSTEN at 1, the same order as the held
-  values there.
-- The readout reads 0 mV to 7.2 mV below its hold nodes at the strobes.
+The followed true negative peak with RSTEN at 1 is about half of the spike at the RS close,
+and with RSTEN at 0 it is close to the spike, because there the baseline stays shifted for
+most of each period. The detector holds both negative windows 16 mV to 32 mV above their
+followed true peaks at tt and ss_cold. Once the arming latch has set on a slow input, the
+steering pair, which passes half its tail at zero error, runs the held value on for the lag
+of the gain chain, and the held value then creeps up by about 1 mV per trigger. A steering
+tail of 24 µA in these modes, against 290 µA in the straight mode, keeps this within the
+range (see Design failures, fifth cut). The zero window reads −4.0 mV at tt. At ss_cold it
+reads 34.1 mV against a range of 35.5 mV: the pad boost is weaker there, so the pad that
+started higher still relaxes after the clear, the held difference falls by about 6 mV, the
+latch arms and the slow steering creeps.
 
-With the earlier detector, whose hold nodes were not parked while TEST was 0, four windows
-were out of range at four corners (see Design failures, tp_selftest).
+With the fourth detector, whose zero and crossed modes used the full steering tail and
+whose pads slewed after the clear, the zero window held 119 mV and the negative windows
+121 mV and 146 mV at tt (the same bench and checks), and with the earlier detector, whose
+hold nodes were not parked while TEST was 0, four windows were out of range at four corners
+(see Design failures, tp_selftest).
