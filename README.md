@@ -35,8 +35,8 @@ netlist by the specification. No figure comes from the model yet.
 | Residual of tp_core alone, mean + 3σ of 20 samples (mV) | ≤ 3 | 0.129 | 0.073 | | 0.200 | | extracted core | met |
 | Wake-up from EN (ns) | ≤ 500 | 245 | 325 | 315 | 185 | 185 | extracted core | met |
 | Supply power at 100 MHz (mW) | ≤ 2 | 1.048 | | | | | extracted core | met |
-| Power-down current at 1.98 V, 85 °C (µA) | ≤ 2 | 0.108 (tt process) | 0.020 (ss process) | | 0.711 (ff process) | | extracted core | met |
-| Held peak against the true peak (%) | ≤ 10 | 1.6 low | 6.6 low | 4.4 high | 0.7 high | 4.3 low | extracted core | met |
+| Power-down current at 1.98 V, 85 °C (µA) | ≤ 2 | 0.108 (tt process) | 0.020 (ss process) | | 0.816 (ff process) | | extracted core | met |
+| Held peak against the true peak (%) | ≤ 10 | 3.6 low | 5.7 low | 0.4 low | 2.7 low | 6.1 low | extracted core | met |
 | Function: bad pulses in a burst from power-down | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
 | VCM and baselines against VDD/3 (mV, own row) | ≤ 20 | 7.3 | 9.1 | 8.8 | 11.0 | 7.3 | extracted core | met |
 | RS release after the trigger, mean + 3σ of 20 samples (ns, own row) | ≤ 8.5 | 7.71 | 8.33 | 8.43 | 8.08 | 6.94 | extracted core | met |
@@ -50,7 +50,7 @@ netlist by the specification. No figure comes from the model yet.
 | Reset pair on-resistance mismatch (%, own row) | ≤ 1 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
 | VCM buffer phase margin (°) | ≥ 60 | 85.2 | 86.9 | 86.9 | 84.6 | 83.0 | schematic | met |
 | Bias loop phase margin (°, own row) | ≥ 60 | 79.3 | 85.3 | 80.6 | 79.2 | 79.2 | schematic | met |
-| Peak-hold loop phase margin (°, own row) | ≥ 60 | 93.8 | 96.9 | 98.6 | 87.5 | 86.9 | schematic | met |
+| Peak-hold loop phase margin (°, own row) | ≥ 60 | 93.4 | 97.2 | 99.1 | 87.2 | 86.5 | schematic | met |
 | Jitter, estimate from .noise (ps, stretch) | ≤ 2 | 1.24 | 1.51 | 1.62 | 2.58 | 1.23 | tp_shaper schematic | missed, printed |
 
 Every figure above comes from `signoff run` on `signoff/tidypulse.toml` and
@@ -69,15 +69,17 @@ is 0.03 ns to 0.06 ns at four corners. At ff_hot the release of the 20 samples f
 two groups, 6.8 ns to 7.0 ns and 7.4 ns to 7.6 ns, and the residual stays below 0.14 mV in
 both.
 
-The held-peak and peak-hold phase-margin rows are those of the fourth detector, from
-`signoff sim` on `signoff/tidypulse.toml` one corner at a time, not from the full run
-above. The held peak is
-read in a self-test window that starts with TEST rising and a one-period PHCLR. The
-detector's zero (SEL 10) and crossed (SEL 01) modes hold about 120 mV after 32 triggers at
-tt and are still rising (see `doc/failures.md`). The hold capacitors now park on VCM while
-TEST is low, which adds about 2 pF to VCM's load, and the wake-up at ss_cold rose from
-325 ns to 355 ns in a `signoff sim` run of the pulse bench (the other corners were not
-rerun).
+The held-peak, peak-hold phase-margin and ff power-down figures are those of the fifth
+detector, from `signoff sim` on `signoff/tidypulse.toml` one corner at a time, not from the
+full run above. The other power-down figures were not rerun, and the supply power at tt
+(1.048 mW) and the function bench at tt (no bad pulse) were rerun and did not move. The held
+peak is read in a self-test window that starts with TEST rising and a one-period PHCLR. The
+fifth detector's pad boost and the logic of its split steering tail added 0.1 µA to the
+power-down current at ff. The zero (SEL 10) and crossed (SEL 01) modes steer with 24 µA
+and hold within 10% of the positive peak under the self-test sequencer at tt, ss_cold and
+ff_cold, while at ss_hot and ff_hot the negative windows still read high (`doc/selftest.md`). The hold capacitors park on VCM while TEST is low, which adds
+about 2 pF to VCM's load, and the wake-up at ss_cold rose from 325 ns to 355 ns in a
+`signoff sim` run of the pulse bench (the other corners were not rerun).
 
 ## Operating notes
 
@@ -209,9 +211,11 @@ stays below 0.04 mV at every crossing. The reset timers of tp_swctl follow the p
 while the pulse follows the transistors, so with low passives RS closes with up to 3.4% of
 the envelope left and the on-time falls to 2.6 ns, and with ff devices, 1.98 V, −20 °C and
 high passives RS releases 9.7 ns after the trigger. The third peak-hold detector read 14%
-to 33% low at three crossings, which `doc/crossings.md` still records. The fourth, rerun
-alone at each crossing, reads 11.4% high with ff devices at 1.62 V, 85 °C and low
-passives and within 10% at the other five. These cases are on the pending list.
+to 33% low at three crossings, which `doc/crossings.md` still records. The fifth, rerun
+alone at each crossing with `signoff sim`, reads 10.5% low with ff devices at 1.98 V, −20 °C
+and high passives and within 10% at the other five (3.9% high with ff devices at 1.62 V,
+85 °C and low passives, where the fourth read 11.4% high). These cases are on the pending
+list.
 
 The limits are the specification's, locked in `signoff/tidypulse.limits.toml` and
 `signoff/tp_core.limits.toml` (copies of the locked files, never edited).

@@ -138,6 +138,9 @@ crossed windows, with tp_core extracted, run with `signoff sim` at tt.
 | the same boost while PHCLR is high, tried next, held the positive window 3.9% low against 1.3% and left both hold nodes 40 mV to 70 mV below VCM after each clear | the boost ends with PHCLR, which also ends the clear, so the pads relax through the followers into free hold nodes | not kept |
 | the crossed windows held 121 mV and 146 mV against true peaks of 23 mV and 39 mV (RSTEN 1 and 0) | the steering pair passes half its tail at zero error, so once the latch has armed on a slow input the held value runs on at 145 mV/ns for the lag of the gain chain and then creeps, while the chain's output saturates at only −0.35 V; the positive pulse never shows this because its error falls far below zero between pulses | the steering tail follows SEL: 290 µA in the straight mode as before, 24 µA in the crossed and zero modes (45.5 mV and 71.0 mV) |
 | 48 µA in the crossed and zero modes, tried first, held 58.6 mV and 83.7 mV | the same run-on, a sixth as fast | 24 µA |
+| with 24 µA the negative windows still hold 43 mV to 53 mV above their followed true peaks at ss_hot and ff_hot, beyond 10% of the positive peak | the same run-on and creep, larger hot | not mended; the selftest row stays on the pending list |
+| the zero window holds 34.1 mV at ss_cold against a range of 35.5 mV | the weaker boost at ss_cold leaves the pad that started higher relaxing after the clear, the held difference falls by about 6 mV and the latch arms | not mended |
+| the held peak reads 10.5% low with ff devices at 1.98 V, −20 C and high passives (a crossing, 9.9% low with the fourth detector) | the fifth detector holds the straight mode 1.8% to 4.8% lower than the fourth at tt, ss_hot, ff_hot and ff_cold (0.9% higher at ss_cold); whether the pad boost or the split steering tail (4 µm and 44 µm devices in place of one 48 µm device) moved it was not isolated | not mended; the crossing stays on the pending list |
 | stage-2 loads 1.5 times as long, tried in a scratch deck, lowered the crossed window with RSTEN 0 from 147 mV to 114 mV | more gain shortens the run-on only in proportion | not kept, as it also changes the straight mode's loop |
 
 ## Crossings

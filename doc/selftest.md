@@ -115,22 +115,26 @@ per corner.
 
 | Window | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| width code | 3 | 1 | not rerun | not rerun | 5 |
-| zero, held | −4.0 | 34.1 | not rerun | not rerun | 30.5 |
-| range of the zero and negative windows (±10% of the positive peak) | 42.9 | 35.5 | not rerun | not rerun | 52.9 |
-| positive, held / true | 422.3 / 429.3 | 335.9 / 354.6 | not rerun | not rerun | 510.8 / 528.5 |
-| negative with RSTEN 1, held / followed true / spike | 45.5 / 23.5 / 41.2 | 34.5 / 18.1 / 26.7 | not rerun | not rerun | 33.5 / 24.5 / 64.4 |
-| negative with RSTEN 0, held / followed true / spike | 71.0 / 38.8 / 41.2 | 51.8 / 34.0 / 37.0 | not rerun | not rerun | 72.8 / 50.3 / 52.9 |
-| DC check, held / VCM | 594.9 / 593.2 | 534.0 / 530.7 | not rerun | not rerun | 654.1 / 655.9 |
-| largest step back of the Icarus shim (ps) | 8.3 | 8.6 | not rerun | not rerun | 0.0 |
-| errors | 0 | 0 | not rerun | not rerun | 0 |
+| width code | 3 | 1 | 1 | 3 | 5 |
+| zero, held | −4.0 | 34.1 | −2.4 | 8.0 | 30.5 |
+| range of the zero and negative windows (±10% of the positive peak) | 42.9 | 35.5 | 34.1 | 51.2 | 52.9 |
+| positive, held / true | 422.3 / 429.3 | 335.9 / 354.6 | 354.7 / 341.0 | 519.1 / 511.8 | 510.8 / 528.5 |
+| negative with RSTEN 1, held / followed true / spike | 45.5 / 23.5 / 41.2 | 34.5 / 18.1 / 26.7 | 61.9 / 18.7 / 25.7 | 62.5 / 31.8 / 59.2 | 33.5 / 24.5 / 64.4 |
+| negative with RSTEN 0, held / followed true / spike | 71.0 / 38.8 / 41.2 | 51.8 / 34.0 / 37.0 | 71.0 / 26.9 / 30.0 | 92.2 / 39.6 / 43.1 | 72.8 / 50.3 / 52.9 |
+| DC check, held / VCM | 594.9 / 593.2 | 534.0 / 530.7 | 535.2 / 532.9 | 653.0 / 649.2 | 654.1 / 655.9 |
+| largest step back of the Icarus shim (ps) | 8.3 | 8.6 | 8.6 | 9.2 | 0.0 |
+| errors | 0 | 0 | 2 | 1 | 0 |
 
-RUNS_NOTE
+Every corner passes the positive window (5.3% low to 4.0% high), the DC check (within
+3.8 mV) and the reset pair check. tt, ss_cold and ff_cold show no error. At ss_hot both
+negative windows and at ff_hot the negative window with RSTEN at 0 hold more than 10% of the
+positive peak above their followed true peaks (by 43.2 mV and 44.1 mV against 34.1 mV, and by
+52.6 mV against 51.2 mV), so the selftest row stays on the pending list.
 
 The followed true negative peak with RSTEN at 1 is about half of the spike at the RS close,
 and with RSTEN at 0 it is close to the spike, because there the baseline stays shifted for
-most of each period. The detector holds both negative windows 16 mV to 32 mV above their
-followed true peaks at tt and ss_cold. Once the arming latch has set on a slow input, the
+most of each period. The detector holds both negative windows 9 mV to 53 mV above their
+followed true peaks, most at the hot corners. Once the arming latch has set on a slow input, the
 steering pair, which passes half its tail at zero error, runs the held value on for the lag
 of the gain chain, and the held value then creeps up by about 1 mV per trigger. A steering
 tail of 24 µA in these modes, against 290 µA in the straight mode, keeps this within the
