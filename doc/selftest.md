@@ -131,20 +131,21 @@ negative windows and at ff_hot the negative window with RSTEN at 0 hold more tha
 positive peak above their followed true peaks (by 43.2 mV and 44.1 mV against 34.1 mV, and by
 52.6 mV against 51.2 mV), so the selftest row stays on the pending list.
 
-The followed true negative peak with RSTEN at 1 is about half of the spike at the RS close,
+The followed true negative peak with RSTEN at 1 is a third to a half of the spike at the RS close,
 and with RSTEN at 0 it is close to the spike, because there the baseline stays shifted for
 most of each period. The detector holds both negative windows 9 mV to 53 mV above their
 followed true peaks, most at the hot corners. Once the arming latch has set on a slow input, the
 steering pair, which passes half its tail at zero error, runs the held value on for the lag
 of the gain chain, and the held value then creeps up by about 1 mV per trigger. A steering
 tail of 24 µA in these modes, against 290 µA in the straight mode, keeps this within the
-range (see Design failures, fifth cut). The zero window reads −4.0 mV at tt. At ss_cold it
+range at tt, ss_cold and ff_cold (see Design failures, fifth cut). The zero window reads −4.0 mV at tt. At ss_cold it
 reads 34.1 mV against a range of 35.5 mV: the pad boost is weaker there, so the pad that
 started higher still relaxes after the clear, the held difference falls by about 6 mV, the
 latch arms and the slow steering creeps.
 
 With the fourth detector, whose zero and crossed modes used the full steering tail and
 whose pads slewed after the clear, the zero window held 119 mV and the negative windows
-121 mV and 146 mV at tt (the same bench and checks), and with the earlier detector, whose
+121 mV and 146 mV at tt (held values from the same bench before
+its checks were changed), and with the earlier detector, whose
 hold nodes were not parked while TEST was 0, four windows were out of range at four corners
 (see Design failures, tp_selftest).
