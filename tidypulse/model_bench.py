@@ -92,7 +92,7 @@ xcore 0 clamp clampb rs rsb en nbr pbr vcm outp outn vdd 0 tp_core
 * the test mux and detector on its outputs, off as in mission mode
 vtest test 0 0
 xmux outp outn vcm test 0 0 pt dp dn holdp holdn atp atn vdd 0 tp_tmux
-xhold dp dn test 0 nbr pt vcm holdp holdn vdd 0 tp_peakhold
+xhold dp dn test 0 0 0 nbr pt vcm holdp holdn vdd 0 tp_peakhold
 xloadatp atp 0 testload
 xloadatn atn 0 testload
 
@@ -163,7 +163,7 @@ xload outp outn vmixer 0 mixquad
 * mode, and the top level's wire estimates
 vtest test 0 0
 xmux outp outn vcm test 0 0 pt dp dn holdp holdn atp atn vdd 0 tp_tmux
-xhold dp dn test 0 nb pt vcm holdp holdn vdd 0 tp_peakhold
+xhold dp dn test 0 0 0 nb pt vcm holdp holdn vdd 0 tp_peakhold
 xloadatp atp 0 testload
 xloadatn atn 0 testload
 cwoutp outp 0 30f
