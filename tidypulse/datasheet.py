@@ -223,8 +223,12 @@ def selftest(run):
                      + f" | {figures['held_dc_mv']:.1f} and {figures['vcm_mv']:.1f} | {figures['errors']:.0f} |")
     note = ("Held values of ATP − ATN at each strobe of the self-test sequence, with the true "
             "differential peak of the same window beside them (selftest bench, tp_selftest in Icarus "
-            "through d_cosim driving the whole circuit with the core extracted). The ranges that "
-            "the bench applies are given in the self-test section of `doc/selftest.md`.")
+            "through d_cosim driving the whole circuit with the core extracted). The true negative "
+            "peak is the largest mean of OUTN − OUTP over 0.5 ns, which the detector can follow. The "
+            "zero and negative windows must read within 10% of the positive peak of the same run, the "
+            "positive window within 10% of its true peak, the DC check within 20 mV of VCM, and the "
+            "negative peak held with RSTEN at 0 must exceed the one held with RSTEN at 1 "
+            "(`doc/selftest.md`).")
     return "\n".join(lines) + "\n\n" + note
 
 
