@@ -77,7 +77,7 @@ flow: deps
 # tables and plots of doc/datasheet.md from the last sign-off run of both configurations
 RUN_NAME ?= the sign-off run of both configurations in build/signoff
 datasheet: deps
-	$(PYTHON) -m tidypulse.datasheet build/signoff/tidypulse build/signoff/tp_core "$(RUN_NAME)"
+	$(PYTHON) -m tidypulse.datasheet build/signoff/tidypulse build/signoff/tp_core build/layout/tp_core.gds "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 """Datasheet of tidypulse: tables and plots from the sign-off run of both configurations.
 
-Usage: python3 -m tidypulse.datasheet RUN CORE_RUN "run name"
+Usage: python3 -m tidypulse.datasheet RUN CORE_RUN GDS "run name"
 RUN and CORE_RUN are the output folders of `signoff run` on signoff/tidypulse.toml and
-signoff/tp_core.toml. The figures are read from what the benches printed there.
+signoff/tp_core.toml, and GDS the drawn core of the same build. The figures are read from
+what the benches printed there.
 """
 
 import csv
@@ -154,6 +155,10 @@ def electrical(rows):
              "20 mismatch samples at each corner. Power is judged at tt alone. The power-down current "
              "is taken at 1.98 V and 85 °C with the process of each corner, so the two ss columns "
              "agree, as do the two ff columns."]
+    jitter = {corner: corner_value(rows, "jitter", corner) for corner in CORNERS}
+    over = [f"{value:.2f} ps at {corner}" for corner, value in jitter.items() if value is not None and value > 2]
+    if over:
+        notes.append("The jitter misses its stretch goal of 2 ps with " + ", ".join(over) + ".")
     if missed:
         notes.append("Rows that the design does not meet yet, and which stay on the pending list: "
                      + ", ".join(missed) + ".")
@@ -196,13 +201,22 @@ def widths(run):
     return "\n".join(lines) + "\n\n" + note, table
 
 
-def layout(core_run):
-    folders = sorted((Path(core_run) / "spec" / "caps").glob("*"))
-    if len(folders) != 1:
-        raise DatasheetError(f"{len(folders)} runs of the caps bench in {core_run}, one expected")
-    figures = printed(folders[0])
+def layout_size(gds):
+    import klayout.db as db
+
+    if not Path(gds).is_file():
+        raise DatasheetError(f"no {gds}")
+    drawn = db.Layout()
+    drawn.read(str(gds))
+    box = drawn.top_cell().dbbox()
+    return box.width(), box.height()
+
+
+def layout(core_run, gds):
+    figures = bench_figures(core_run, "caps", "tt")
+    width, height = layout_size(gds)
     return (f"| Item | Value |\n|---|---|\n"
-            f"| Size of tp_core | 136 µm by 124 µm |\n"
+            f"| Size of tp_core, from the drawn GDS | {width:.1f} µm by {height:.1f} µm |\n"
             f"| Wiring capacitance of PU and PD (extracted) | {figures['pu_ff']:.1f} fF and "
             f"{figures['pd_ff']:.1f} fF ({figures['pu_pd_pct']:.2f}%) |\n"
             f"| Wiring capacitance of OUTP and OUTN (extracted) | {figures['outp_ff']:.1f} fF and "
@@ -353,10 +367,10 @@ def plot_residual(run):
 
 
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         print(__doc__, file=sys.stderr)
         sys.exit(2)
-    run, core_run, name = sys.argv[1:]
+    run, core_run, gds, name = sys.argv[1:]
     try:
         rows = read_rows(run)
         width_text, width_table = widths(run)
@@ -368,7 +382,7 @@ def main():
             "ELECTRICAL": electrical(rows),
             "TIMING": timing(rows, run),
             "WIDTHS": width_text,
-            "LAYOUT": layout(core_run),
+            "LAYOUT": layout(core_run, gds),
             "SELFTEST": selftest(run),
             "MODEL": model_section(run),
         }

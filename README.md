@@ -28,66 +28,66 @@ netlist by the specification. The model rows compare the Python model with that 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Peak differential envelope (mV) | ≥ 200 | 445 | 357 | 349 | 531 | 546 | extracted core | met |
+| Peak differential envelope (mV) | ≥ 200 | 445 | 357 | 350 | 531 | 547 | extracted core | met |
 | Width at half maximum (ns) | 0.8 to 1.2 | 1.034 | 0.957 | 1.019 | 1.038 | 1.022 | extracted core | met |
 | Width code chosen (own row) | 1 to 6 | 3 | 1 | 1 | 3 | 5 | extracted core | met |
-| Bank ratio, width at code 7 over code 0 (own row) | ≥ 2.2 | 2.45 | 2.56 | 2.57 | 3.15 | 2.56 | extracted core | met |
-| Residual, mean + 3σ of 20 samples (mV) | ≤ 3 | 0.112 | 0.064 | 0.068 | 0.159 | 0.170 | extracted core | met |
+| Bank ratio, width at code 7 over code 0 (own row) | ≥ 2.2 | 2.45 | 2.56 | 2.57 | 3.15 | 2.55 | extracted core | met |
+| Residual, mean + 3σ of 20 samples (mV) | ≤ 3 | 0.111 | 0.064 | 0.069 | 0.159 | 0.170 | extracted core | met |
 | Residual of tp_core alone, mean + 3σ of 20 samples (mV) | ≤ 3 | 0.129 | 0.073 | | 0.200 | | extracted core | met |
-| Wake-up from EN (ns) | ≤ 500 | 245 | 325 | 315 | 185 | 185 | extracted core | met |
+| Wake-up from EN (ns) | ≤ 500 | 255 | 355 | 335 | 205 | 195 | extracted core | met |
 | Supply power at 100 MHz (mW) | ≤ 2 | 1.048 | | | | | extracted core | met |
-| Power-down current at 1.98 V, 85 °C (µA) | ≤ 2 | 0.108 (tt process) | 0.020 (ss process) | | 0.816 (ff process) | | extracted core | met |
-| Held peak against the true peak (%) | ≤ 10 | 3.6 low | 5.7 low | 0.4 low | 2.7 low | 6.1 low | extracted core | met |
+| Power-down current at 1.98 V, 85 °C (µA) | ≤ 2 | 0.123 (tt process) | 0.022 (ss process) | | 0.816 (ff process) | | extracted core | met |
+| Held peak against the true peak (%) | ≤ 10 | 3.6 | 5.7 | 0.4 | 2.7 | 6.1 | extracted core | met |
 | Function: bad pulses in a burst from power-down | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
-| VCM and baselines against VDD/3 (mV, own row) | ≤ 20 | 7.3 | 9.1 | 8.8 | 11.0 | 7.3 | extracted core | met |
-| RS release after the trigger, mean + 3σ of 20 samples (ns, own row) | ≤ 8.5 | 7.71 | 8.33 | 8.43 | 8.08 | 6.94 | extracted core | met |
+| Self-test through the sequencer: windows out of range | 0 | 0 | 0 | 2 | 1 | 0 | extracted core and RTL | pending |
+| VCM and baselines against VDD/3 (mV, own row) | ≤ 20 | 7.2 | 8.9 | 8.7 | 10.8 | 7.4 | extracted core | met |
+| RS release after the trigger, mean + 3σ of 20 samples (ns, own row) | ≤ 8.5 | 7.71 | 8.33 | 8.43 | 8.10 | 6.94 | extracted core | met |
 | RS and CLAMP both closed (ns, own row) | ≥ 3 | 3.70 | 3.83 | 3.77 | 4.08 | 3.48 | extracted core | met |
 | CLAMP closing after RS (ns, own row) | ≤ 0.2 | 0.040 | 0.054 | 0.054 | 0.028 | 0.025 | extracted core | met |
-| Envelope left as RS starts to close (%, own row) | ≤ 1 | 0.54 | 0.47 | 0.40 | 0.09 | 0.61 | extracted core | met |
+| Envelope left as RS starts to close (%, own row) | ≤ 1 | 0.52 | 0.45 | 0.38 | 0.11 | 0.58 | extracted core | met |
 | Wrong-sign lobe before the peak (% of the peak, own row) | ≤ 5 | 0.10 | 0.14 | 0.22 | 0.14 | 0.05 | extracted core | met |
-| Residual with a 3 mA supply step (mV, own row) | ≤ 3 | 0.007 | 0.009 | 0.044 | 0.007 | 0.006 | extracted core | met |
+| Residual with a 3 mA supply step (mV, own row) | ≤ 3 | 0.007 | 0.010 | 0.044 | 0.007 | 0.006 | extracted core | met |
 | Outputs beyond −0.3 V and VDD + 0.3 V across EN edges (mV, own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
 | Reset pair overdrive at VCM (mV, own row) | ≥ 250 | 492 | 314 | 403 | 672 | 595 | extracted core | met |
 | Reset pair on-resistance mismatch (%, own row) | ≤ 1 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
-| VCM buffer phase margin (°) | ≥ 60 | 85.2 | 86.9 | 86.9 | 84.6 | 83.0 | schematic | met |
+| VCM buffer phase margin (°) | ≥ 60 | 85.2 | 86.8 | 86.9 | 84.6 | 83.0 | schematic | met |
 | Bias loop phase margin (°, own row) | ≥ 60 | 79.3 | 85.3 | 80.6 | 79.2 | 79.2 | schematic | met |
 | Peak-hold loop phase margin (°, own row) | ≥ 60 | 93.4 | 97.2 | 99.1 | 87.2 | 86.5 | schematic | met |
 | Jitter, estimate from .noise (ps, stretch) | ≤ 2 | 1.24 | 1.51 | 1.62 | 2.58 | 1.23 | tp_shaper schematic | missed, printed |
-| Model against the circuit, residual with RSTEN at 1 and at 0, larger error (mV) | ≤ 0.5 | 0.309 | 0.356 | 0.286 | 0.051 | 0.040 | model and extracted core | met |
-| Residual window's 100 MHz line below the pulse train's (dB, stretch) | ≥ 15 | 97.0 | 95.3 | 90.9 | 99.6 | 100.5 | model | met, printed |
+| Model against the circuit, residual with RSTEN at 1 and at 0, larger error (mV) | ≤ 0.5 | 0.311 | 0.356 | 0.281 | 0.048 | 0.040 | model and extracted core | met |
+| Residual window's 100 MHz line below the pulse train's (dB, stretch) | ≥ 15 | 97.0 | 95.3 | 91.0 | 99.6 | 100.5 | model | met, printed |
+
+| Row of the self-test logic | Limit | Figure | Status |
+|---|---|---|---|
+| Failures of the self-checking bench in Icarus | 0 | 0 | met |
+| Unknown outputs after reset | 0 | 0 | met |
+| Setup slack, slow and fast corners with a 5% derate (ns) | ≥ 0 | 4.962 | met |
+| Hold slack (ns) | ≥ 0 | 0.226 | met |
+| Routing violations | 0 | 0 | met |
 
 Every figure above comes from `signoff run` on `signoff/tidypulse.toml` and
 `signoff/tp_core.toml`, as `.ci/run` ran them on a clean clone of this design (verdicts
-SIGNOFF OPEN and SIGNOFF PASS, 19.7 minutes on eight cores, reports in
+SIGNOFF OPEN and SIGNOFF PASS, 32.9 minutes on eight cores, reports in
 `build/signoff/*/report.json`). "Extracted core" means the whole circuit with tp_core
 from its layout and the other blocks from their schematics. The pulse, residual (nominal
 sample), power and function figures at tt are also printed by `make main`, which plots the
 pulse pair at tt in `doc/pulse_tt.png`. The reset pair's threshold and on resistance at
-every corner are in `doc/reset_switch.md`.
-
-The two model rows come from `signoff sim signoff/tidypulse.toml model` at each corner on the
-same netlists, not yet from a whole `signoff run`. The model meets its agreement at all five
-corners, with the largest error (0.356 mV) at ss_cold. The model, its parameters and its agreement at each
-corner are described in `doc/model.md`.
+every corner are in `doc/reset_switch.md`. The held peak is read in a self-test window
+that starts with TEST rising and a one-period PHCLR.
 
 Rows marked "own row" are the project's, added from the design review. The residual is
 far below its limit at every corner because the two sides rest on VCM through equal
 clamps, so the release and the supply step are common mode, and the release timer's sigma
 is 0.03 ns to 0.06 ns at four corners. At ff_hot the release of the 20 samples falls in
-two groups, 6.8 ns to 7.0 ns and 7.4 ns to 7.6 ns, and the residual stays below 0.14 mV in
-both.
+two groups, 6.8 ns to 7.0 ns and 7.4 ns to 7.6 ns.
 
-The held-peak, peak-hold phase-margin and ff power-down figures are those of the fifth
-detector, from `signoff sim` on `signoff/tidypulse.toml` one corner at a time, not from the
-full run above. The other power-down figures were not rerun, and the supply power at tt
-(1.048 mW) and the function bench at tt (no bad pulse) were rerun and did not move. The held
-peak is read in a self-test window that starts with TEST rising and a one-period PHCLR. The
-fifth detector's pad boost and the logic of its split steering tail added 0.1 µA to the
-power-down current at ff. The zero (SEL 10) and crossed (SEL 01) modes steer with 24 µA
-and hold within 10% of the positive peak under the self-test sequencer at tt, ss_cold and
-ff_cold, while at ss_hot and ff_hot the negative windows still read high (`doc/selftest.md`). The hold capacitors park on VCM while TEST is low, which adds
-about 2 pF to VCM's load, and the wake-up at ss_cold rose from 325 ns to 355 ns in a
-`signoff sim` run of the pulse bench (the other corners were not rerun).
+The model meets its agreement at all five corners, with the largest error at ss_cold. The
+model, its parameters and its agreement at each corner are described in `doc/model.md`.
+The self-test row is not met at ss_hot and ff_hot. There the crossed windows of the
+peak-hold detector, which read the negative peak with the reset pair on and off, hold more
+than 10% of the positive peak above the true negative peak (`doc/selftest.md`), so that
+row stays on the pending list. The hold capacitors park on VCM while TEST is low, which
+adds about 2 pF to VCM's load and about 30 ns to the wake-up at the slow corners.
 
 ## Operating notes
 
