@@ -74,10 +74,11 @@ flow: deps
 	$(PYTHON) -m tidypulse.flow_bench
 	$(PYTHON) layout/render.py build/flow/results/sky130hd/tp_selftest/base/6_final.gds doc/tp_selftest_routed.png 800
 
-# tables and plots of doc/datasheet.md from the last sign-off run of both configurations
-RUN_NAME ?= the sign-off run of both configurations in build/signoff
+# tables and plots of doc/datasheet.md from the last sign-off run of the three configurations
+RUN_NAME ?= the sign-off run of the three configurations in build/signoff
 datasheet: deps
-	$(PYTHON) -m tidypulse.datasheet build/signoff/tidypulse build/signoff/tp_core build/layout/tp_core.gds "$(RUN_NAME)"
+	$(PYTHON) -m tidypulse.datasheet build/signoff/tidypulse build/signoff/tp_core \
+	  build/signoff/tidypulse_crossings build/layout/tp_core.gds "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -137,7 +137,8 @@ Review of the first cut
 The first cut was reviewed as built at the typical corner, with the residual bench run for
 nine mismatch samples. Its cases continue the table above. The second cut changed the
 architecture in one place, the rest level of the shaper outputs, and that change is case
-22, worked through in the same way before it was taken in.
+22, worked through in the same way before it was taken in. Case 23 came from a run at a
+crossing of the specification's ranges.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +233,10 @@ architecture in one place, the rest level of the shaper outputs, and that change
        VCM is at VSS, and so are PU and PD, so no step couples through C on EN.
      - The residual and ``supply_step`` rows, the capacitor recovery printed by the
        residual bench, and the ``enedge`` row.
+   * - 23
+     - With ff devices, high passives, 1.98 V and 85 °C the release timer ran past the
+       next trigger and cut every other pulse.
+     - high
+     - A comparator against a charge-shared MIM reference also trips the release.
+     - Rows ``residual_ff_passives_high``, ``width_ff_passives_high`` and
+       ``early_trigger``.

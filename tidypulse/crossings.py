@@ -1,6 +1,8 @@
 """Crossing runs: each block's shortest benches once at every crossing corner, outside CI.
 
-Writes doc/crossings.md from the tables that `signoff sim` leaves for each crossing.
+Writes doc/crossings.md from the tables and logs that `signoff sim` leaves for each
+crossing in build/crossings; with --report it rewrites the page from those of the last run
+without running again.
 """
 
 import re
@@ -21,6 +23,7 @@ BLOCKS = {
     "peakhold": "tp_tmux, tp_peakhold",
 }
 OUT = Path("build/crossings")
+NOMINAL = ["residual_mv", "rs_release_ns", "width_min_ns"]
 DOC = Path("doc/crossings.md")
 
 
@@ -34,13 +37,26 @@ def run(corner):
                "--samples", "0", "-j", "8", "--out", str(folder)]
     result = subprocess.run(command, capture_output=True, text=True)
     (OUT / f"{corner['name']}.log").write_text(result.stdout + result.stderr)
+    return read(corner)
+
+
+def read(corner):
+    """The table and the residual bench's nominal figures that one crossing's run left."""
+    folder = OUT / corner["name"]
     table = folder / "spec" / "table.md"
-    if not table.is_file():
+    log = OUT / f"{corner['name']}.log"
+    if not table.is_file() or not log.is_file():
         return None, None
     rows = [line for line in table.read_text().splitlines()[2:] if line.startswith("|")]
-    # the residual row is judged over mismatch samples, so a nominal run prints it only in the log
-    found = re.search(r"^residual \S+: .*?residual_mv=([-\d.e+]+)", result.stdout, re.MULTILINE)
-    return rows, found.group(1) if found else None
+    # the residual and release rows are judged over mismatch samples, so a nominal run
+    # prints them only in the log
+    found = re.search(r"^residual \S+: (.*)$", log.read_text(), re.MULTILINE)
+    if not found:
+        return rows, None
+    figures = dict(item.split("=", 1) for item in found.group(1).split(", ") if "=" in item)
+    if not all(name in figures for name in NOMINAL):
+        return rows, None
+    return rows, {name: float(figures[name]) for name in NOMINAL}
 
 
 def describe(corner):
@@ -52,16 +68,20 @@ def describe(corner):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     sections = []
+    again = "--report" in sys.argv[1:]
     for corner in corners():
-        rows, nominal = run(corner)
+        rows, nominal = read(corner) if again else run(corner)
         lines = [f"## {corner['name']} ({describe(corner)})", ""]
         if rows is None:
             lines.append(f"The run gave no table; see `{OUT}/{corner['name']}.log`.")
         else:
             if nominal is None:
-                lines += ["The residual bench printed no residual.", ""]
+                lines += ["The residual bench printed no residual, release or width.", ""]
             else:
-                lines += [f"Residual of the nominal sample: {float(nominal):.4g} mV (limit 3 mV).", ""]
+                lines += [f"Residual bench, nominal sample: residual {nominal['residual_mv']:.4g} mV "
+                          f"(limit 3 mV), RS released {nominal['rs_release_ns']:.3g} ns after the "
+                          f"trigger (the residual window starts at 9 ns), narrowest pulse "
+                          f"{nominal['width_min_ns']:.3g} ns (limits 0.8 ns to 1.2 ns).", ""]
             lines += ["| Row | Limit | Value | Unit | Status |", "|---|---|---|---|---|"]
             for row in rows:
                 cells = [cell.strip() for cell in row.strip("|").split("|")]
@@ -77,7 +97,11 @@ def main():
               "the specification's ranges that the five corners do not reach. The table of each "
               "crossing is the one that `signoff sim benches/crossings.toml` wrote, made by "
               f"`make crossings` (`python3 -m tidypulse.crossings`). Benches and the blocks they "
-              f"exercise: {benches}. The residual row is taken on the nominal sample, with no mismatch.\n")
+              f"exercise: {benches}. The residual bench's figures above each table are those of its nominal "
+              "sample, with no mismatch. "
+              "The crossing of ff devices with high passives at 1.98 V and 85 C is also judged in "
+              "`signoff/tidypulse_crossings.toml`, whose residual and narrowest-width rows take 20 "
+              "mismatch samples at every sign-off run.\n")
     DOC.write_text(header + "\n" + "\n\n".join(sections) + "\n")
 
 

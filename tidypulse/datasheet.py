@@ -1,14 +1,16 @@
-"""Datasheet of tidypulse: tables and plots from the sign-off run of both configurations.
+"""Datasheet of tidypulse: tables and plots from the sign-off run of the three configurations.
 
-Usage: python3 -m tidypulse.datasheet RUN CORE_RUN GDS "run name"
-RUN and CORE_RUN are the output folders of `signoff run` on signoff/tidypulse.toml and
-signoff/tp_core.toml, and GDS the drawn core of the same build. The figures are read from
+Usage: python3 -m tidypulse.datasheet RUN CORE_RUN CROSSING_RUN GDS "run name"
+RUN, CORE_RUN and CROSSING_RUN are the output folders of `signoff run` on
+signoff/tidypulse.toml, signoff/tp_core.toml and signoff/tidypulse_crossings.toml, and GDS
+the drawn core of the same build. The figures are read from
 what the benches printed there.
 """
 
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -147,7 +149,84 @@ def pending_keys():
     return keys
 
 
-def electrical(rows):
+CROSSINGS_DOC = Path("doc/crossings.md")
+CROSSINGS_CONFIG = Path("benches/crossings.toml")
+# rows of the crossings page that each pending crossing entry stands for, in words
+CROSSING_ROWS = {
+    "crossing_peakhold": {
+        "Differential peak held in test mode": "the held peak's error against the true peak, limit 10%",
+    },
+    "crossing_reset_timing": {
+        "Envelope left as RS starts to close": "the envelope left as RS starts to close, limit 1%",
+        "Time that the reset pair and the rest clamps are both closed":
+            "the time that RS and the rest clamps are both closed, limit 3 ns",
+    },
+}
+
+
+def crossing_words(name):
+    """A crossing corner of benches/crossings.toml in words."""
+    for corner in tomllib.loads(CROSSINGS_CONFIG.read_text())["corner"]:
+        if corner["name"] == name:
+            temp = f"{corner['temp']} °C".replace("-", "−")
+            return (f"{corner['process']} devices at {corner['vdd']:.2f} V, {temp} and "
+                    f"{corner.get('res', 'typical')} passives")
+    raise DatasheetError(f"crossing {name} of {CROSSINGS_DOC} is not in {CROSSINGS_CONFIG}")
+
+
+def crossing_misses():
+    """Missed rows of the crossings page: row label to [(crossing in words, value, unit)]."""
+    if not CROSSINGS_DOC.is_file():
+        raise DatasheetError(f"missing {CROSSINGS_DOC}; run make crossings")
+    misses = {}
+    name = None
+    for line in CROSSINGS_DOC.read_text().splitlines():
+        heading = re.match(r"^## (\S+) ", line)
+        if heading:
+            name = heading.group(1)
+            continue
+        if name is None or not line.startswith("| ") or line.startswith("| Row "):
+            continue
+        about, _, value, unit, status = [cell.strip() for cell in line.strip("|").split("|")]
+        if status.startswith("missed"):
+            misses.setdefault(about, []).append((crossing_words(name), value, unit))
+    return misses
+
+
+def crossing_clauses(pending):
+    """Each pending crossing entry in words, with its missed rows from the crossings page."""
+    misses = crossing_misses()
+    clauses = []
+    for key, rows in CROSSING_ROWS.items():
+        if key not in pending:
+            continue
+        parts = []
+        for start, words in rows.items():
+            for about, cases in misses.items():
+                if about.startswith(start):
+                    where = "; ".join(f"{value} {unit} with {place}".replace(" %", "%")
+                                      for place, value, unit in cases)
+                    parts.append(f"{words} ({where})")
+        if not parts:
+            raise DatasheetError(f"{key} is pending but {CROSSINGS_DOC} shows no missed row for it")
+        clauses.append(" and ".join(parts))
+    return clauses
+
+
+def crossing_note(crossing):
+    """The rows of signoff/tidypulse_crossings.toml, judged with mismatch at every sign-off run."""
+    try:
+        residual = max(value for _, value in crossing["residual_ff_passives_high"])
+        width = min(value for _, value in crossing["width_ff_passives_high"])
+    except KeyError as missing:
+        raise DatasheetError(f"the crossing run has no row {missing}") from None
+    return ("At the crossing of ff devices with high passives at 1.98 V and 85 °C, which "
+            "`signoff/tidypulse_crossings.toml` judges at every sign-off run over 20 mismatch "
+            f"samples (extracted core), the residual is {residual:.3f} mV (mean + 3σ, limit 3 mV) "
+            f"and the narrowest pulse {width:.3f} ns (limits 0.8 ns to 1.2 ns).")
+
+
+def electrical(rows, crossing):
     table = corner_table(rows, ELECTRICAL, "Parameter")
     missed = [f"`{key.split(':')[-1]}`" for key in pending_keys() if key.startswith("tidypulse:spec:")]
     notes = ["Columns tt to ff_cold hold the figure at each corner, and Min and Max the range over "
@@ -159,9 +238,17 @@ def electrical(rows):
     over = [f"{value:.2f} ps at {corner}" for corner, value in jitter.items() if value is not None and value > 2]
     if over:
         notes.append("The jitter misses its stretch goal of 2 ps with " + ", ".join(over) + ".")
-    if missed:
-        notes.append("Rows that the design does not meet yet, and which stay on the pending list: "
-                     + ", ".join(missed) + ".")
+    notes.append(crossing_note(crossing))
+    pending = pending_keys()
+    crossings = crossing_clauses(pending)
+    if missed or crossings:
+        text = "Rows that the design does not meet yet, and which stay on the pending list: "
+        text += ", ".join(missed) if missed else "none of the five corners"
+        if crossings:
+            text += ("; and at crossings of the specification's ranges that the five corners do "
+                     "not reach, run by `make crossings` and recorded in `doc/crossings.md` "
+                     "(extracted core, nominal sample): " + "; ".join(crossings))
+        notes.append(text + ".")
     return table + "\n\n" + " ".join(notes)
 
 
@@ -367,19 +454,20 @@ def plot_residual(run):
 
 
 def main():
-    if len(sys.argv) != 5:
+    if len(sys.argv) != 6:
         print(__doc__, file=sys.stderr)
         sys.exit(2)
-    run, core_run, gds, name = sys.argv[1:]
+    run, core_run, crossing_run, gds, name = sys.argv[1:]
     try:
         rows = read_rows(run)
+        crossing = read_rows(crossing_run)
         width_text, width_table = widths(run)
         parts = {
             "GENERATED": (f"Written by `tidypulse/datasheet.py` from `doc/datasheet.in.md` and {name}. "
                           "Every figure names its source: the extracted core is the whole circuit with "
                           "tp_core extracted from its layout and the other blocks as schematics, in "
                           "ngspice 45 on the sky130A PDK."),
-            "ELECTRICAL": electrical(rows),
+            "ELECTRICAL": electrical(rows, crossing),
             "TIMING": timing(rows, run),
             "WIDTHS": width_text,
             "LAYOUT": layout(core_run, gds),

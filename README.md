@@ -92,7 +92,8 @@ adds about 2 pF to VCM's load and about 30 ns to the wake-up at the slow corners
 ## Operating notes
 
 - The trigger period is 10 ns. A trigger that arrives before the pair has released opens
-  it at once, so that pulse starts from an unsettled baseline and is smaller.
+  it at once, and RS stays open for that pulse, so the pulse starts from an unsettled
+  baseline, is smaller, and is not reset before the next trigger.
 - OUTP and OUTN rest on VCM = VDD/3 between pulses, as do the shaper outputs PU and PD.
 - Test mode (TEST = 1) adds about 1.8 mA to the supply at tt, which the power budget of mission
   mode does not include.
@@ -116,10 +117,10 @@ PDK_ROOT.
 | `make layout-png` | renders the layout into `doc/tp_core_layout.png` |
 | `make core-timing` | takes one period of tp_core's inputs from the whole circuit at each corner, into `benches/core_timing.json` |
 | `make switch-report` | the reset pair's threshold, overdrive and on resistance at every corner, into `doc/reset_switch.md` |
-| `make crossings` | the crossing runs outside CI, into `doc/crossings.md` |
+| `make crossings` | the crossing runs outside CI, into `doc/crossings.md`; `python3 -m tidypulse.crossings --report` rewrites the page from the last run |
 | `make seq` | the self-checking bench and reset test of tp_selftest in Icarus |
 | `make flow` | tp_selftest through the stock OpenROAD flow on sky130hd, with a picture of the routed block in `doc/tp_selftest_routed.png` |
-| `make datasheet` | the tables and plots of `doc/datasheet.md` from the last `signoff run` of both configurations in `build/signoff/` |
+| `make datasheet` | the tables and plots of `doc/datasheet.md` from the last `signoff run` of the three configurations in `build/signoff/` |
 
 ## Ports
 
@@ -155,7 +156,7 @@ drawn cell, so its schematic carries no wire estimates.
 |---|---|
 | tp_bias | NB and PB currents of VREF/R from a res_high_po reference, VREF = VDD/3 from three matched res_high_po units, all off when EN is 0 |
 | tp_trigen | input buffer, edge detector setting a latch that T resets at its top, current-starved charging of a 3-bit MIM bank (T), and EDGE |
-| tp_swctl | release timer of a res_high_po ramp started by EDGE; RS closes once the pulse has ended, its last stage starved to a fall of about 0.5 ns, and releases before the next trigger, or at once if a trigger comes first; CLAMP follows RS from a copy of its driver and holds the rest clamps to the next EDGE |
+| tp_swctl | close and release timers of res_high_po ramps started by EDGE; the release trips at whichever comes first of an nfet threshold sense and a comparator against a MIM over MOS charge-shared reference, which caps the release with high passives; RS closes once the pulse has ended, its last stage starved to a fall of about 0.5 ns, and releases before the next trigger, or at once if a trigger comes first, and then stays open for that pulse; CLAMP follows RS from a copy of its driver and holds the rest clamps to the next EDGE |
 | tp_shaper | current-starved PU (pulses up) and PD (pulses down), both resting on VCM through equal 60 µm nfet clamps with dummies, lvt pulse switches, and a pfet that cuts the PU mirror's tail as T falls |
 | tp_dcblock | MIM C of four 27 µm units from PU to OUTP and PD to OUTN, 0.7 kΩ res_high_po to VCM, the reset pair in one isolated p-well with its body on VCM, dummies on RSB and decoupling on VCM |
 | tp_vcmbuf | five-transistor OTA buffering VREF onto VCM, with VCM decoupling |
@@ -192,9 +193,10 @@ the baseline just before that trigger, or it fails.
 | Bench | What it runs |
 |---|---|
 | pulse | code search, peak and width at the chosen code, the widths at codes 0 and 7, then wake-up from power-down |
-| residual | code search, then 8 triggers at 100 MHz; the residual of the last four windows, the RS release, the spike and step at the release |
+| residual | code search, then 8 triggers at 100 MHz; the residual of the last four windows, the narrowest of their pulses, the RS release, the spike and step at the release |
 | supplystep | the residual bench with a 3 mA load step on the 1 Ω feed 9.5 ns after a trigger |
 | function | a 100 MHz burst from power-down; bad pulses, common mode, RS close, release and on-time, CLAMP lag, envelope at the close, wrong-sign lobe |
+| earlytrigger | code search, then a 100 MHz burst with one trigger 5.5 ns after the last; the closes of RS in the periods whose EDGE found the release timer running |
 | power, powerdown, enedge | supply power in a burst, supply current with EN low, output excursions across EN edges |
 | peakhold, holdstb | a self-test window in test mode (TEST low for eight periods, then TEST and a one-period PHCLR, then 32 triggers), and the peak-hold loop's phase margin |
 | selftest | tp_selftest in Icarus through d_cosim steps the circuit through its five windows of 32 triggers; the held value of each window against a range taken from the same run |
@@ -220,20 +222,26 @@ the project:
 | both filter resistors left at the first cut's 1.37 kΩ length, which moves the model's R, amplitude and width | `make netlists layout` | row code_inside (code 0 at ss_cold, also bank ratio 2.07) |
 
 The crossings of the specification's ranges that the five corners do not reach are run by
-`make crossings` and recorded in `doc/crossings.md`. The residual of the nominal sample
-stays below 0.04 mV at every crossing. The reset timers of tp_swctl follow the passives
-while the pulse follows the transistors, so with low passives RS closes with up to 3.4% of
-the envelope left and the on-time falls to 2.6 ns, and with ff devices, 1.98 V, −20 °C and
-high passives RS releases 9.7 ns after the trigger. The third peak-hold detector read 14%
-to 33% low at three crossings, which `doc/crossings.md` still records. The fifth, rerun
-alone at each crossing with `signoff sim`, reads 10.5% low with ff devices at 1.98 V, −20 °C
-and high passives and within 10% at the other five (3.9% high with ff devices at 1.62 V,
-85 °C and low passives, where the fourth read 11.4% high). These cases are on the pending
-list.
+`make crossings` and recorded in `doc/crossings.md` (nominal sample, tp_core extracted). At
+every crossing RS releases 6.1 ns to 8.2 ns after the trigger, before the residual window,
+the narrowest pulse of the residual bench is 0.98 ns or wider, and the residual is at most
+0.052 mV. The crossing of ff devices with high passives at 1.98 V and 85 °C is also judged
+at every sign-off run by `signoff/tidypulse_crossings.toml` over 20 mismatch samples: the
+residual is 0.078 mV (mean + 3σ) and the narrowest pulse 0.905 ns (run of that
+configuration in this tree before the clean-clone run). The close timer of tp_swctl is a
+res_high_po ramp that follows the passives while the end of the pulse follows the
+transistors, and at four crossings it fails: RS starts to close with 1.31% to 3.28% of the
+envelope left (tt with low passives, ss at 1.62 V and −20 °C with typical and with low
+passives, ff at 1.62 V and 85 °C with low passives), and with low passives the on-time
+falls to 2.68 ns to 2.83 ns against 3 ns. These cases are on the pending list. The held
+peak is within 10% of the true peak at every crossing, closest to the limit with ff
+devices at 1.98 V, −20 °C and high passives, where it reads 9.9% low.
 
 The limits are the specification's, locked in `signoff/tidypulse.limits.toml` and
 `signoff/tp_core.limits.toml` (copies of the locked files, never edited).
-`signoff/tidypulse.toml` judges the whole circuit with tp_core extracted, and
-`signoff/tp_core.toml` judges the drawn core alone (DRC, LVS, extraction and its residual).
+`signoff/tidypulse.toml` judges the whole circuit with tp_core extracted,
+`signoff/tp_core.toml` judges the drawn core alone (DRC, LVS, extraction and its residual),
+and `signoff/tidypulse_crossings.toml` holds the project's rows at a crossing of the ranges
+(residual and narrowest pulse with ff devices, high passives, 1.98 V and 85 °C).
 What is not met or not built yet is listed in `signoff/pending`. The design review is kept
 in `doc/design_review.rst`, and design failures met on the way in `doc/failures.md`.

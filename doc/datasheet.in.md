@@ -75,8 +75,9 @@ of the passives.
 The times below are taken from the crossing of TRIG at half its swing. The reset pair
 closes once the envelope has fallen below 1% of its peak, and CLAMP follows it. The pair
 then releases before the residual window, while CLAMP stays on to the next trigger. A
-trigger that arrives before the release opens the pair at once, so that pulse starts from
-an unsettled baseline and is smaller.
+trigger that arrives before the release opens the pair at once, and RS stays open for that
+pulse, so the pulse starts from an unsettled baseline, is smaller, and is not reset before
+the next trigger.
 
 @@TIMING@@
 

@@ -140,19 +140,52 @@ crossed windows, with tp_core extracted, run with `signoff sim` at tt.
 | 48 µA in the crossed and zero modes, tried first, held 58.6 mV and 83.7 mV | the same run-on, a sixth as fast | 24 µA |
 | with 24 µA the negative windows still hold 43 mV to 53 mV above their followed true peaks at ss_hot and ff_hot, beyond 10% of the positive peak | the same run-on and creep, larger hot | not mended; the selftest row stays on the pending list |
 | the zero window holds 34.1 mV at ss_cold against a range of 35.5 mV | the weaker boost at ss_cold leaves the pad that started higher relaxing after the clear, the held difference falls by about 6 mV and the latch arms | not mended |
-| the held peak reads 10.5% low with ff devices at 1.98 V, −20 C and high passives (a crossing, 9.9% low with the fourth detector) | the fifth detector holds the straight mode 1.8% to 4.8% lower than the fourth at tt, ss_hot, ff_hot and ff_cold (0.9% higher at ss_cold); whether the pad boost or the split steering tail (4 µm and 44 µm devices in place of one 48 µm device) moved it was not isolated | not mended; the crossing stays on the pending list |
+| the held peak read 10.5% low with ff devices at 1.98 V, −20 C and high passives (a crossing, 9.9% low with the fourth detector) | the fifth detector holds the straight mode 1.8% to 4.8% lower than the fourth at tt, ss_hot, ff_hot and ff_cold (0.9% higher at ss_cold); whether the pad boost or the split steering tail (4 µm and 44 µm devices in place of one 48 µm device) moved it was not isolated | not mended in the detector; with the release timer's second trip (below) `make crossings` reads 9.9% low there, inside the limit by 0.1%, and what moved it was not isolated |
 | stage-2 loads 1.5 times as long, tried in a scratch deck, lowered the crossed window with RSTEN 0 from 147 mV to 114 mV | more gain shortens the run-on only in proportion | not kept, as it also changes the straight mode's loop |
 
 ## Crossings
 
-These failures were found by `make crossings` and are not mended yet. They stay on the
-pending list.
+This failure was found by `make crossings` and is not mended. It stays on the pending list.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| RS closes with 1.3% to 3.4% of the envelope left, and the on-time falls to 2.6 ns to 2.9 ns, with low passives against tt, ss or ff devices | the close and release timers of tp_swctl are res_high_po ramps that follow the passives, while the end of the pulse follows the shaper's transistors once the code search has set the width | not mended: the close should count from the end of T rather than from EDGE |
-| RS releases 9.7 ns after the trigger with ff devices at 1.98 V and −20 C and high passives | the release ramp starts from VDD, and the higher supply of the fast corners stretches it to make up for their lower resistance, which high passives no longer do | not mended: the ramp should start from a level that does not follow VDD |
-| the function bench finds no close before the release at that crossing | the release runs into the next trigger, which opens the pair at once | follows the release |
+| RS closes with 1.3% to 3.3% of the envelope left with low passives against tt, ss or ff devices, and with 1.4% left with ss devices at 1.62 V, −20 C and typical passives; with low passives the on-time falls to 2.7 ns to 2.8 ns | the close timer of tp_swctl is a res_high_po ramp that follows the passives, while the end of the pulse follows the shaper's transistors once the code search has set the width | not mended: the close should count from the end of T rather than from EDGE |
+
+## Release timer at the crossings
+
+With ff devices, high passives, 1.98 V and 85 C the release ramp of tp_swctl ran past the
+next trigger. Figures are of the whole circuit with tp_core extracted, from scratch decks
+run with `signoff sim` (nominal sample, code 3) unless a mismatch run is named.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| residual 24.9 mV (mean + 3σ of 20 samples) and pulses of 0.75 ns at that crossing, every other pulse cut short | the release ramp starts from VDD and trips at an nfet threshold against a res_high_po load, so it lengthens with high passives twice over (the ramp resistor and the load current) and with high supply, and at the five corners only the pairing of ff devices with low passives kept it short | a second trip, below |
+| a release 0.6 ns to 1.0 ns late with ff devices at 85 C (two groups of samples at ff_hot) | the sense reset MRZ and its load switch MRL followed ARM, so the sense cleared as soon as ARM rose, and at ff hot EXPN returned high before ARMB had fallen; the latch fell back and the ramp tripped a second time | MRZ and MRL follow ARMN, one gate after ARMB |
+| RS closed again about 2.1 ns after a trigger that came while the timer still ran, 0.35 ns before its release | that EDGE opened the pair but did not restart the close timer, whose sense was still tripped, so RS closed as soon as T fell | a latch set by EDGE while the close sense is tripped holds X1B high until ARM rises (row `early_trigger`) |
+
+Three attempts at the release trip are recorded:
+
+| Attempt | Trip | Outcome |
+|---|---|---|
+| 1 | the ramp against VDD/2 from a res_high_po divider, through a differential comparator | missed: the comparator took 0.9 ns to 1.8 ns after the crossing (slowest at ss and 1.62 V), so with the release at 6.2 ns for ff devices and low passives it came at 9.2 ns for ss devices, high passives and 1.62 V; a ratiometric trip also loses the supply dependence that makes up for the slower logic at 1.62 V |
+| 2 | the ramp against VTH, a charge-shared step of a 5 µm to 7 µm MIM over a MOS capacitor, through the same comparator | missed: the release no longer followed the passives, 7.2 ns to 7.5 ns for ff devices with high passives at 1.98 V, but ss_cold and ss_hot released at 8.4 ns to 8.7 ns against the own row of 8.5 ns with ff_hot held at an on-time of 3.1 ns, and the on-time fell to 2.7 ns with ff devices and high passives, because the close timer still follows the passives |
+| 3 | the nfet sense and the comparator against VTH together, whichever trips first, with VTH near 0.6 VDD | met and kept: the nfet sense sets the release at low supply and the comparator caps it with high passives; mean + 3σ of 20 samples 8.37 ns at ss_cold, 8.34 ns at ss_hot and 8.32 ns at the crossing, residual 0.08 mV there, on-time 3.1 ns or more at the five corners and at the crossing |
+
+The shorter ramp resistor of the third attempt moves the release earlier with low passives
+too, so at the crossings that already missed the on-time it fell from 2.82 ns to 2.69 ns
+(ff devices at 1.62 V, 85 C) and from 2.91 ns to 2.83 ns (tt), and rose from 2.57 ns to
+2.68 ns (ss devices at 1.62 V, −20 C); those crossings stay on the pending list with the
+close timer above. The skewed corners with high passives, run once each on the nominal
+sample with the residual bench in a scratch configuration, released at 8.75 ns (sf devices,
+1.62 V, −20 C), 8.69 ns (sf, 1.62 V, 85 C), 8.22 ns (sf, 1.98 V, 85 C, narrowest pulse
+0.89 ns) and 7.80 ns (fs, 1.62 V, −20 C), with residuals of 0.009 mV or less; they were not
+run with mismatch.
+
+Before the second trip, changes to the nfet sense alone were run: a wider or degenerated
+sense device, a pfet load in place of the res_high_po load, and the two loads in
+parallel. Each moved the spread between ss devices at 1.62 V and ff devices with high
+passives at 1.98 V, but none brought both ends inside. The closest, the two loads in
+parallel, gave 8.71 ns at the crossing with the on-time at ff_hot at 2.82 ns.
 
 ## tp_selftest
 
