@@ -129,7 +129,7 @@ PDK_ROOT.
 | VDD, VSS | supply | 1.62 V to 1.98 V, −20 °C to 85 °C |
 | EN | input | 1 runs the IP, 0 powers it down to leakage |
 | TRIG | input | each rising edge fires one pulse; high for at least 1 ns and low for at least 0.5 ns, 100 ps edges |
-| W2, W1, W0 | input | pulse-width code (W0 is the LSB), static while pulsing |
+| W2, W1, W0 | input | pulse-width code (W0 is the LSB), static while pulsing; the code must be chosen at the operating temperature and supply, because a code held from another condition can leave the 0.8 ns to 1.2 ns range |
 | RSTEN | input | 1 lets the reset pair close after each pulse, 0 keeps it open |
 | TEST | input | 1 enables the test mux and the detector, 0 turns both off |
 | SEL1, SEL0 | input | test mux select (below) |

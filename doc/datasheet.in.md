@@ -8,7 +8,8 @@ tidypulse is hard IP on SKY130 for the transmitter of an impulse-radio UWB vital
 radar. Each rising edge of TRIG fires one differential pseudo-Gaussian envelope pulse of
 1.0 ns width at half maximum on OUTP and OUTN. The pulse pair rests on a common mode
 VCM = VDD/3, which also biases the gates of the double-balanced mixer that follows. A
-3-bit code on W2 to W0 sets the width, and it is chosen once per corner.
+3-bit code on W2 to W0 sets the width, and it is chosen at the operating temperature and
+supply.
 
 A high-pass RC DC block moves the shaped pulse onto VCM. After each pulse a matched pair
 of nfet_01v8 switches shorts the two filter resistors while rest clamps hold the shaper
@@ -27,7 +28,7 @@ to leakage when EN is low and wakes within a few hundred nanoseconds.
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | EN | input | 1 runs the IP, 0 powers it down to leakage |
 | TRIG | input | each rising edge fires one pulse |
-| W2, W1, W0 | input | width code (W0 is the LSB), static while pulsing |
+| W2, W1, W0 | input | width code (W0 is the LSB), static while pulsing, chosen at the operating temperature and supply |
 | RSTEN | input | 1 lets the reset pair close after each pulse, 0 keeps it open |
 | TEST | input | 1 enables the test mux and the peak-hold detector |
 | SEL1, SEL0 | input | test mux select |
@@ -88,7 +89,9 @@ the next trigger.
 The width follows the slope of the triangle, which charges a bank of MIM units from a
 starved current, and each code step adds nearly the same width. The code is
 chosen per corner for the width closest to 1.0 ns, and the chosen code lies inside the
-bank at every corner, so a code either side remains for a trim.
+bank at every corner, so a code either side remains for a trim. The code must be chosen
+at the operating temperature and supply, because a code held from another condition can
+leave the 0.8 ns to 1.2 ns range.
 
 @@WIDTHS@@
 
