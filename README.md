@@ -28,25 +28,26 @@ netlist by the specification. The model rows compare the Python model with that 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Peak differential envelope (mV) | ≥ 200 | 445 | 357 | 350 | 531 | 547 | extracted core | met |
-| Width at half maximum (ns) | 0.8 to 1.2 | 1.034 | 0.957 | 1.019 | 1.038 | 1.022 | extracted core | met |
+| Peak differential envelope (mV) | ≥ 200 | 435 | 350 | 342 | 518 | 534 | extracted core | met |
+| Width at half maximum (ns) | 0.8 to 1.2 | 1.041 | 0.961 | 1.024 | 1.048 | 1.031 | extracted core | met |
 | Width code chosen (own row) | 1 to 6 | 3 | 1 | 1 | 3 | 5 | extracted core | met |
-| Bank ratio, width at code 7 over code 0 (own row) | ≥ 2.2 | 2.45 | 2.56 | 2.57 | 3.15 | 2.55 | extracted core | met |
-| Residual, mean + 3σ of 20 samples (mV) | ≤ 3 | 0.111 | 0.064 | 0.069 | 0.159 | 0.170 | extracted core | met |
-| Residual of tp_core alone, mean + 3σ of 20 samples (mV) | ≤ 3 | 0.129 | 0.073 | | 0.200 | | extracted core | met |
-| Wake-up from EN (ns) | ≤ 500 | 255 | 355 | 335 | 205 | 195 | extracted core | met |
-| Supply power at 100 MHz (mW) | ≤ 2 | 1.048 | | | | | extracted core | met |
-| Power-down current at 1.98 V, 85 °C (µA) | ≤ 2 | 0.123 (tt process) | 0.022 (ss process) | | 0.816 (ff process) | | extracted core | met |
-| Held peak against the true peak (%) | ≤ 10 | 3.6 | 5.7 | 0.4 | 2.7 | 6.1 | extracted core | met |
+| Bank ratio, width at code 7 over code 0 (own row) | ≥ 2.2 | 2.45 | 2.57 | 2.57 | 3.16 | 2.56 | extracted core | met |
+| Residual, mean + 3σ of 20 samples (mV) | ≤ 3 | 0.098 | 0.057 | 0.099 | 0.155 | 0.155 | extracted core | met |
+| Residual of tp_core alone, mean + 3σ of 20 samples (mV) | ≤ 3 | 0.132 | 0.073 | | 0.203 | | extracted core | met |
+| Wake-up from EN (ns) | ≤ 500 | 255 | 355 | 345 | 205 | 195 | extracted core | met |
+| Supply power at 100 MHz (mW) | ≤ 2 | 1.135 | | | | | extracted core | met |
+| Power-down current at 1.98 V, 85 °C (µA) | ≤ 2 | 0.138 (tt process) | 0.024 (ss process) | | 0.916 (ff process) | | extracted core | met |
+| Held peak against the true peak (%) | ≤ 10 | 2.6 | 5.0 | 0.9 | 1.5 | 5.6 | extracted core | met |
 | Function: bad pulses in a burst from power-down | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
 | Self-test through the sequencer: windows out of range | 0 | 0 | 0 | 2 | 1 | 0 | extracted core and RTL | pending |
-| VCM and baselines against VDD/3 (mV, own row) | ≤ 20 | 7.2 | 8.9 | 8.7 | 10.8 | 7.4 | extracted core | met |
-| RS release after the trigger, mean + 3σ of 20 samples (ns, own row) | ≤ 8.5 | 7.71 | 8.33 | 8.43 | 8.10 | 6.94 | extracted core | met |
-| RS and CLAMP both closed (ns, own row) | ≥ 3 | 3.70 | 3.83 | 3.77 | 4.08 | 3.48 | extracted core | met |
-| CLAMP closing after RS (ns, own row) | ≤ 0.2 | 0.040 | 0.054 | 0.054 | 0.028 | 0.025 | extracted core | met |
-| Envelope left as RS starts to close (%, own row) | ≤ 1 | 0.52 | 0.45 | 0.38 | 0.11 | 0.58 | extracted core | met |
-| Wrong-sign lobe before the peak (% of the peak, own row) | ≤ 5 | 0.10 | 0.14 | 0.22 | 0.14 | 0.05 | extracted core | met |
-| Residual with a 3 mA supply step (mV, own row) | ≤ 3 | 0.007 | 0.010 | 0.044 | 0.007 | 0.006 | extracted core | met |
+| VCM and baselines against VDD/3 (mV, own row) | ≤ 20 | 7.0 | 8.5 | 8.2 | 9.9 | 7.2 | extracted core | met |
+| RS release after the trigger, mean + 3σ of 20 samples (ns, own row) | ≤ 8.5 | 7.57 | 8.37 | 8.37 | 6.84 | 6.78 | extracted core | met |
+| RS and CLAMP both closed (ns, own row) | ≥ 3 | 3.55 | 3.86 | 3.70 | 3.20 | 3.29 | extracted core | met |
+| CLAMP closing after RS (ns, own row) | ≤ 0.2 | 0.035 | 0.056 | 0.053 | 0.027 | 0.025 | extracted core | met |
+| Closes of RS on a trigger 5.5 ns after the last (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
+| Envelope left as RS starts to close (%, own row) | ≤ 1 | 0.50 | 0.44 | 0.36 | 0.13 | 0.57 | extracted core | met |
+| Wrong-sign lobe before the peak (% of the peak, own row) | ≤ 5 | 0.11 | 0.14 | 0.23 | 0.14 | 0.06 | extracted core | met |
+| Residual with a 3 mA supply step (mV, own row) | ≤ 3 | 0.007 | 0.010 | 0.049 | 0.006 | 0.006 | extracted core | met |
 | Outputs beyond −0.3 V and VDD + 0.3 V across EN edges (mV, own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
 | Reset pair overdrive at VCM (mV, own row) | ≥ 250 | 492 | 314 | 403 | 672 | 595 | extracted core | met |
 | Reset pair on-resistance mismatch (%, own row) | ≤ 1 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
@@ -54,8 +55,8 @@ netlist by the specification. The model rows compare the Python model with that 
 | Bias loop phase margin (°, own row) | ≥ 60 | 79.3 | 85.3 | 80.6 | 79.2 | 79.2 | schematic | met |
 | Peak-hold loop phase margin (°, own row) | ≥ 60 | 93.4 | 97.2 | 99.1 | 87.2 | 86.5 | schematic | met |
 | Jitter, estimate from .noise (ps, stretch) | ≤ 2 | 1.24 | 1.51 | 1.62 | 2.58 | 1.23 | tp_shaper schematic | missed, printed |
-| Model against the circuit, residual with RSTEN at 1 and at 0, larger error (mV) | ≤ 0.5 | 0.311 | 0.356 | 0.281 | 0.048 | 0.040 | model and extracted core | met |
-| Residual window's 100 MHz line below the pulse train's (dB, stretch) | ≥ 15 | 97.0 | 95.3 | 91.0 | 99.6 | 100.5 | model | met, printed |
+| Model against the circuit, residual with RSTEN at 1 and at 0, larger error (mV) | ≤ 0.5 | 0.313 | 0.346 | 0.286 | 0.041 | 0.011 | model and extracted core | met |
+| Residual window's 100 MHz line below the pulse train's (dB, stretch) | ≥ 15 | 97.1 | 95.0 | 89.1 | 100.0 | 100.8 | model | met, printed |
 
 | Row of the self-test logic | Limit | Figure | Status |
 |---|---|---|---|
@@ -66,9 +67,10 @@ netlist by the specification. The model rows compare the Python model with that 
 | Routing violations | 0 | 0 | met |
 
 Every figure above comes from `signoff run` on `signoff/tidypulse.toml` and
-`signoff/tp_core.toml`, as `.ci/run` ran them on a clean clone of this design (verdicts
-SIGNOFF OPEN and SIGNOFF PASS, 32.9 minutes on eight cores, reports in
-`build/signoff/*/report.json`). "Extracted core" means the whole circuit with tp_core
+`signoff/tp_core.toml`, as `.ci/run` ran them with `signoff/tidypulse_crossings.toml` on a
+clean clone of revision c1519d1 (verdicts SIGNOFF OPEN for tidypulse and SIGNOFF PASS for
+the other two, 59 minutes on eight cores in all, above the specification's aim of 30
+minutes; reports in `build/signoff/*/report.json`). "Extracted core" means the whole circuit with tp_core
 from its layout and the other blocks from their schematics. The pulse, residual (nominal
 sample), power and function figures at tt are also printed by `make main`, which plots the
 pulse pair at tt in `doc/pulse_tt.png`. The reset pair's threshold and on resistance at
@@ -78,8 +80,7 @@ that starts with TEST rising and a one-period PHCLR.
 Rows marked "own row" are the project's, added from the design review. The residual is
 far below its limit at every corner because the two sides rest on VCM through equal
 clamps, so the release and the supply step are common mode, and the release timer's sigma
-is 0.03 ns to 0.06 ns at four corners. At ff_hot the release of the 20 samples falls in
-two groups, 6.8 ns to 7.0 ns and 7.4 ns to 7.6 ns.
+is 0.04 ns to 0.06 ns at the five corners.
 
 The model meets its agreement at all five corners, with the largest error at ss_cold. The
 model, its parameters and its agreement at each corner are described in `doc/model.md`.
@@ -227,8 +228,8 @@ every crossing RS releases 6.1 ns to 8.2 ns after the trigger, before the residu
 the narrowest pulse of the residual bench is 0.98 ns or wider, and the residual is at most
 0.052 mV. The crossing of ff devices with high passives at 1.98 V and 85 °C is also judged
 at every sign-off run by `signoff/tidypulse_crossings.toml` over 20 mismatch samples: the
-residual is 0.078 mV (mean + 3σ) and the narrowest pulse 0.905 ns (run of that
-configuration in this tree before the clean-clone run). The close timer of tp_swctl is a
+residual is 0.078 mV (mean + 3σ) and the narrowest pulse 0.905 ns (the same clean-clone
+run). The close timer of tp_swctl is a
 res_high_po ramp that follows the passives while the end of the pulse follows the
 transistors, and at four crossings it fails: RS starts to close with 1.31% to 3.28% of the
 envelope left (tt with low passives, ss at 1.62 V and −20 °C with typical and with low

@@ -1,6 +1,6 @@
 # tidypulse datasheet
 
-Written by `tidypulse/datasheet.py` from `doc/datasheet.in.md` and the clean-clone run of `.ci/run` on revision 28c46e9 (signoff run of both configurations, verdicts SIGNOFF OPEN for tidypulse and SIGNOFF PASS for tp_core, 32.9 minutes on eight cores). Every figure names its source: the extracted core is the whole circuit with tp_core extracted from its layout and the other blocks as schematics, in ngspice 45 on the sky130A PDK.
+Written by `tidypulse/datasheet.py` from `doc/datasheet.in.md` and the clean-clone run of `.ci/run` on revision c1519d1 (signoff run of the three configurations, verdicts SIGNOFF OPEN for tidypulse and SIGNOFF PASS for tidypulse_crossings and tp_core, 59 minutes on eight cores). Every figure names its source: the extracted core is the whole circuit with tp_core extracted from its layout and the other blocks as schematics, in ngspice 45 on the sky130A PDK.
 
 ## Description
 
@@ -8,7 +8,8 @@ tidypulse is hard IP on SKY130 for the transmitter of an impulse-radio UWB vital
 radar. Each rising edge of TRIG fires one differential pseudo-Gaussian envelope pulse of
 1.0 ns width at half maximum on OUTP and OUTN. The pulse pair rests on a common mode
 VCM = VDD/3, which also biases the gates of the double-balanced mixer that follows. A
-3-bit code on W2 to W0 sets the width, and it is chosen once per corner.
+3-bit code on W2 to W0 sets the width, and it is chosen at the operating temperature and
+supply.
 
 A high-pass RC DC block moves the shaped pulse onto VCM. After each pulse a matched pair
 of nfet_01v8 switches shorts the two filter resistors while rest clamps hold the shaper
@@ -27,7 +28,7 @@ to leakage when EN is low and wakes within a few hundred nanoseconds.
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | EN | input | 1 runs the IP, 0 powers it down to leakage |
 | TRIG | input | each rising edge fires one pulse |
-| W2, W1, W0 | input | width code (W0 is the LSB), static while pulsing |
+| W2, W1, W0 | input | width code (W0 is the LSB), static while pulsing, chosen at the operating temperature and supply |
 | RSTEN | input | 1 lets the reset pair close after each pulse, 0 keeps it open |
 | TEST | input | 1 enables the test mux and the peak-hold detector |
 | SEL1, SEL0 | input | test mux select |
@@ -68,26 +69,26 @@ of the passives.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Min | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Peak differential envelope | ≥ 200 | 445 | 357 | 350 | 531 | 547 | 350 | 547 | mV | extracted core |
-| Width at half maximum, code chosen per corner | 0.8 to 1.2 | 1.03 | 0.957 | 1.02 | 1.04 | 1.02 | 0.957 | 1.04 | ns | extracted core |
-| Residual from 9 ns to the next trigger, mean + 3σ of 20 samples | ≤ 3 | 0.111 | 0.0641 | 0.0685 | 0.159 | 0.17 | 0.0641 | 0.17 | mV | extracted core |
-| Wake-up from EN to the first good pulse | ≤ 500 | 255 | 355 | 335 | 205 | 195 | 195 | 355 | ns | extracted core |
-| Supply power at 100 MHz | ≤ 2 | 1.05 |  |  |  |  | 1.05 | 1.05 | mW | extracted core |
-| Power-down current at 1.98 V, 85 °C | ≤ 2 | 0.123 | 0.0221 | 0.0221 | 0.816 | 0.816 | 0.0221 | 0.816 | µA | extracted core |
-| Held peak against the true peak, 32-pulse burst | ≤ 10 | 3.61 | 5.65 | 0.388 | 2.72 | 6.13 | 0.388 | 6.13 | % | extracted core |
+| Peak differential envelope | ≥ 200 | 435 | 350 | 342 | 518 | 534 | 342 | 534 | mV | extracted core |
+| Width at half maximum, code chosen per corner | 0.8 to 1.2 | 1.04 | 0.961 | 1.02 | 1.05 | 1.03 | 0.961 | 1.05 | ns | extracted core |
+| Residual from 9 ns to the next trigger, mean + 3σ of 20 samples | ≤ 3 | 0.0978 | 0.0572 | 0.0994 | 0.155 | 0.155 | 0.0572 | 0.155 | mV | extracted core |
+| Wake-up from EN to the first good pulse | ≤ 500 | 255 | 355 | 345 | 205 | 195 | 195 | 355 | ns | extracted core |
+| Supply power at 100 MHz | ≤ 2 | 1.13 |  |  |  |  | 1.13 | 1.13 | mW | extracted core |
+| Power-down current at 1.98 V, 85 °C | ≤ 2 | 0.138 | 0.0242 | 0.0242 | 0.916 | 0.916 | 0.0242 | 0.916 | µA | extracted core |
+| Held peak against the true peak, 32-pulse burst | ≤ 10 | 2.63 | 4.98 | 0.856 | 1.53 | 5.58 | 0.856 | 5.58 | % | extracted core |
 | Trigger-to-pulse jitter, rms, estimate from .noise | ≤ 2 (stretch) | 1.24 | 1.51 | 1.62 | 2.58 | 1.23 | 1.23 | 2.58 | ps | tp_shaper schematic |
-| Residual window's 100 MHz line below the pulse train's | ≥ 15 (stretch) | 97 | 95.3 | 91 | 99.6 | 100 | 91 | 100 | dB | model |
-| Model against the circuit, residual with RSTEN at 1 and at 0 | ≤ 0.5 | 0.311 | 0.356 | 0.281 | 0.0481 | 0.0395 | 0.0395 | 0.356 | mV | model and extracted core |
-| Width at code 7 over the width at code 0 | ≥ 2.2 | 2.45 | 2.56 | 2.57 | 3.15 | 2.55 | 2.45 | 3.15 |  | extracted core |
-| VCM and both baselines against VDD/3 before each trigger | ≤ 20 | 7.24 | 8.93 | 8.68 | 10.8 | 7.4 | 7.24 | 10.8 | mV | extracted core |
-| Residual with a 3 mA load step on a 1 Ω supply feed | ≤ 3 | 0.0071 | 0.0104 | 0.0436 | 0.0067 | 0.0062 | 0.0062 | 0.0436 | mV | extracted core |
-| Wrong-sign lobe before the peak, share of the peak | ≤ 5 | 0.104 | 0.137 | 0.223 | 0.14 | 0.0548 | 0.0548 | 0.223 | % | extracted core |
+| Residual window's 100 MHz line below the pulse train's | ≥ 15 (stretch) | 97.1 | 95 | 89.1 | 100 | 101 | 89.1 | 101 | dB | model |
+| Model against the circuit, residual with RSTEN at 1 and at 0 | ≤ 0.5 | 0.313 | 0.346 | 0.286 | 0.0412 | 0.0109 | 0.0109 | 0.346 | mV | model and extracted core |
+| Width at code 7 over the width at code 0 | ≥ 2.2 | 2.45 | 2.56 | 2.57 | 3.16 | 2.56 | 2.45 | 3.16 |  | extracted core |
+| VCM and both baselines against VDD/3 before each trigger | ≤ 20 | 7.02 | 8.51 | 8.19 | 9.92 | 7.25 | 7.02 | 9.92 | mV | extracted core |
+| Residual with a 3 mA load step on a 1 Ω supply feed | ≤ 3 | 0.007 | 0.0099 | 0.0488 | 0.0064 | 0.0061 | 0.0061 | 0.0488 | mV | extracted core |
+| Wrong-sign lobe before the peak, share of the peak | ≤ 5 | 0.106 | 0.14 | 0.228 | 0.143 | 0.0568 | 0.0568 | 0.228 | % | extracted core |
 | Outputs beyond −0.3 V and VDD + 0.3 V across EN edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | mV | extracted core |
 | Phase margin of the VCM buffer | ≥ 60 | 85.2 | 86.8 | 86.9 | 84.6 | 83 | 83 | 86.9 | ° | schematic |
 | Phase margin of the bias loop | ≥ 60 | 79.3 | 85.3 | 80.6 | 79.2 | 79.2 | 79.2 | 85.3 | ° | schematic |
 | Phase margin of the peak-hold loop | ≥ 60 | 93.4 | 97.2 | 99.1 | 87.2 | 86.5 | 86.5 | 99.1 | ° | schematic |
 
-Columns tt to ff_cold hold the figure at each corner, and Min and Max the range over them. The residual and the release are the mean plus three standard deviations of 20 mismatch samples at each corner. Power is judged at tt alone. The power-down current is taken at 1.98 V and 85 °C with the process of each corner, so the two ss columns agree, as do the two ff columns. The jitter misses its stretch goal of 2 ps with 2.58 ps at ff_hot. Rows that the design does not meet yet, and which stay on the pending list: `selftest`.
+Columns tt to ff_cold hold the figure at each corner, and Min and Max the range over them. The residual and the release are the mean plus three standard deviations of 20 mismatch samples at each corner. Power is judged at tt alone. The power-down current is taken at 1.98 V and 85 °C with the process of each corner, so the two ss columns agree, as do the two ff columns. The jitter misses its stretch goal of 2 ps with 2.58 ps at ff_hot. At the crossing of ff devices with high passives at 1.98 V and 85 °C, which `signoff/tidypulse_crossings.toml` judges at every sign-off run over 20 mismatch samples (extracted core), the residual is 0.078 mV (mean + 3σ, limit 3 mV) and the narrowest pulse 0.905 ns (limits 0.8 ns to 1.2 ns). Rows that the design does not meet yet, and which stay on the pending list: `selftest`; and at crossings of the specification's ranges that the five corners do not reach, run by `make crossings` and recorded in `doc/crossings.md` (extracted core, nominal sample): the envelope left as RS starts to close, limit 1% (1.41% with ss devices at 1.62 V, −20 °C and typical passives; 1.31% with ff devices at 1.62 V, 85 °C and low passives; 1.34% with tt devices at 1.80 V, 27 °C and low passives; 3.276% with ss devices at 1.62 V, −20 °C and low passives) and the time that RS and the rest clamps are both closed, limit 3 ns (2.69 ns with ff devices at 1.62 V, 85 °C and low passives; 2.826 ns with tt devices at 1.80 V, 27 °C and low passives; 2.684 ns with ss devices at 1.62 V, −20 °C and low passives).
 
 ![Pulse pair at the five corners](datasheet_pulse.png)
 
@@ -96,15 +97,16 @@ Columns tt to ff_cold hold the figure at each corner, and Min and Max the range 
 The times below are taken from the crossing of TRIG at half its swing. The reset pair
 closes once the envelope has fallen below 1% of its peak, and CLAMP follows it. The pair
 then releases before the residual window, while CLAMP stays on to the next trigger. A
-trigger that arrives before the release opens the pair at once, so that pulse starts from
-an unsettled baseline and is smaller.
+trigger that arrives before the release opens the pair at once, and RS stays open for that
+pulse, so the pulse starts from an unsettled baseline, is smaller, and is not reset before
+the next trigger.
 
 | Event | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Min | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Envelope left as RS starts to close, share of the peak | ≤ 1 | 0.523 | 0.453 | 0.383 | 0.111 | 0.583 | 0.111 | 0.583 | % | extracted core |
-| CLAMP closing after RS | ≤ 0.2 | 0.0399 | 0.0536 | 0.0541 | 0.0281 | 0.0245 | 0.0245 | 0.0541 | ns | extracted core |
-| RS and CLAMP both closed | ≥ 3.0 | 3.7 | 3.83 | 3.77 | 4.08 | 3.48 | 3.48 | 4.08 | ns | extracted core |
-| RS release after TRIG, mean + 3σ of 20 samples | ≤ 8.5 | 7.71 | 8.33 | 8.43 | 8.1 | 6.94 | 6.94 | 8.43 | ns | extracted core |
+| Envelope left as RS starts to close, share of the peak | ≤ 1 | 0.496 | 0.444 | 0.362 | 0.129 | 0.571 | 0.129 | 0.571 | % | extracted core |
+| CLAMP closing after RS | ≤ 0.2 | 0.0352 | 0.0556 | 0.0533 | 0.0274 | 0.0248 | 0.0248 | 0.0556 | ns | extracted core |
+| RS and CLAMP both closed | ≥ 3.0 | 3.55 | 3.86 | 3.7 | 3.2 | 3.29 | 3.2 | 3.86 | ns | extracted core |
+| RS release after TRIG, mean + 3σ of 20 samples | ≤ 8.5 | 7.57 | 8.37 | 8.37 | 6.84 | 6.78 | 6.78 | 8.37 | ns | extracted core |
 
 The envelope peaks 1.44 ns to 1.74 ns after TRIG at the chosen code (pulse bench, extracted core). The residual window runs from 9 ns to the next trigger at 10 ns.
 
@@ -115,18 +117,20 @@ The envelope peaks 1.44 ns to 1.74 ns after TRIG at the chosen code (pulse bench
 The width follows the slope of the triangle, which charges a bank of MIM units from a
 starved current, and each code step adds nearly the same width. The code is
 chosen per corner for the width closest to 1.0 ns, and the chosen code lies inside the
-bank at every corner, so a code either side remains for a trim.
+bank at every corner, so a code either side remains for a trim. The code must be chosen
+at the operating temperature and supply, because a code held from another condition can
+leave the 0.8 ns to 1.2 ns range.
 
 | Code | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| 0 | 0.623 | 0.745 | 0.805 | 0.543 | 0.484 |
-| 1 | 0.755 | **0.957** | **1.018** | 0.678 | 0.569 |
-| 2 | 0.903 | 1.145 | 1.225 | 0.857 | 0.688 |
-| 3 | **1.033** | 1.292 | 1.394 | **1.038** | 0.803 |
-| 4 | 1.155 | 1.442 | 1.559 | 1.215 | 0.916 |
-| 5 | 1.274 | 1.593 | 1.723 | 1.381 | **1.021** |
-| 6 | 1.399 | 1.751 | 1.895 | 1.549 | 1.129 |
-| 7 | 1.525 | 1.909 | 2.069 | 1.713 | 1.237 |
+| 0 | 0.627 | 0.749 | 0.810 | 0.548 | 0.489 |
+| 1 | 0.761 | **0.961** | **1.024** | 0.684 | 0.574 |
+| 2 | 0.910 | 1.151 | 1.234 | 0.866 | 0.693 |
+| 3 | **1.041** | 1.300 | 1.405 | **1.048** | 0.810 |
+| 4 | 1.165 | 1.450 | 1.571 | 1.227 | 0.924 |
+| 5 | 1.285 | 1.603 | 1.737 | 1.395 | **1.031** |
+| 6 | 1.411 | 1.762 | 1.911 | 1.565 | 1.140 |
+| 7 | 1.539 | 1.922 | 2.086 | 1.731 | 1.250 |
 
 Width at half maximum in ns of the second pulse of a two-trigger burst (pulse bench, extracted core). The code that the search chooses at each corner is in bold.
 
@@ -175,11 +179,11 @@ and STROBE is high for the last, when ATP − ATN is read.
 
 | Corner | Zero (mV) | Positive peak, held and true (mV) | Negative peak, RSTEN 1 (mV) | Negative peak, RSTEN 0 (mV) | DC check and VCM (mV) | Windows out of range |
 |---|---|---|---|---|---|---|
-| tt | -4.0 | 422.3 and 429.3 | 45.5 and 23.5 | 71.0 and 38.8 | 594.9 and 593.2 | 0 |
-| ss_cold | 34.1 | 335.9 and 354.6 | 34.5 and 18.1 | 51.8 and 34.0 | 534.0 and 530.7 | 0 |
-| ss_hot | -2.4 | 354.7 and 341.0 | 61.9 and 18.7 | 71.0 and 26.9 | 535.2 and 532.9 | 2 |
-| ff_hot | 8.0 | 519.1 and 511.8 | 62.5 and 31.8 | 92.2 and 39.6 | 653.0 and 649.2 | 1 |
-| ff_cold | 30.5 | 510.8 and 528.5 | 33.5 and 24.5 | 72.8 and 50.3 | 654.1 and 655.9 | 0 |
+| tt | -4.0 | 417.3 and 420.5 | 45.4 and 23.1 | 70.8 and 38.8 | 595.0 and 593.8 | 0 |
+| ss_cold | 34.0 | 331.9 and 347.4 | 34.3 and 17.9 | 51.6 and 34.0 | 534.6 and 531.9 | 0 |
+| ss_hot | -2.4 | 351.6 and 333.4 | 61.8 and 18.4 | 70.8 and 26.9 | 535.5 and 532.8 | 2 |
+| ff_hot | 8.0 | 513.1 and 501.1 | 62.6 and 31.4 | 92.1 and 39.6 | 652.2 and 653.6 | 1 |
+| ff_cold | -2.6 | 503.3 and 517.4 | 33.4 and 24.2 | 72.7 and 50.3 | 654.1 and 656.1 | 0 |
 
 Held values of ATP − ATN at each strobe of the self-test sequence, with the true differential peak of the same window beside them (selftest bench, tp_selftest in Icarus through d_cosim driving the whole circuit with the core extracted). The true negative peak is the largest mean of OUTN − OUTP over 0.5 ns, which the detector can follow. The zero and negative windows must read within 10% of the positive peak of the same run, the positive window within 10% of its true peak, the DC check within 20 mV of VCM, and the negative peak held with RSTEN at 0 must exceed the one held with RSTEN at 1 (`doc/selftest.md`).
 
@@ -220,20 +224,20 @@ each stage's output noise over its slope, from .noise.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Residual, RSTEN 1, model (mV) | 0.0078 | 0.0065 | 0.0118 | 0.0067 | 0.0063 |
-| Residual, RSTEN 1, circuit (mV) | 0.0071 | 0.0024 | 0.0336 | 0.0067 | 0.0062 |
-| Residual, RSTEN 0, model (mV) | 25.38 | 18.07 | 13.79 | 31.57 | 40.74 |
-| Residual, RSTEN 0, circuit (mV) | 25.07 | 17.71 | 13.51 | 31.53 | 40.70 |
-| Larger error (mV, limit 0.5) | 0.311 | 0.356 | 0.281 | 0.048 | 0.040 |
-| 100 MHz line rejection (dB, stretch ≥ 15) | 97.0 | 95.3 | 91.0 | 99.6 | 100.5 |
-| Amplitude, model (mV) | 444 | 351 | 342 | 527 | 545 |
-| Width, model (ns) | 1.031 | 0.928 | 0.989 | 1.032 | 1.029 |
+| Residual, RSTEN 1, model (mV) | 0.0076 | 0.0066 | 0.0143 | 0.0062 | 0.0059 |
+| Residual, RSTEN 1, circuit (mV) | 0.0070 | 0.0027 | 0.0392 | 0.0064 | 0.0061 |
+| Residual, RSTEN 0, model (mV) | 25.13 | 17.82 | 13.61 | 31.37 | 40.44 |
+| Residual, RSTEN 0, circuit (mV) | 24.82 | 17.48 | 13.33 | 31.33 | 40.43 |
+| Larger error (mV, limit 0.5) | 0.313 | 0.346 | 0.286 | 0.041 | 0.011 |
+| 100 MHz line rejection (dB, stretch ≥ 15) | 97.1 | 95.0 | 89.1 | 100.0 | 100.8 |
+| Amplitude, model (mV) | 434 | 344 | 334 | 515 | 532 |
+| Width, model (ns) | 1.039 | 0.933 | 0.995 | 1.041 | 1.038 |
 | Jitter, model (ps) | 1.24 | 1.51 | 1.62 | 2.58 | 1.23 |
 | R (Ω) | 835 | 926 | 964 | 740 | 711 |
 | C (pF) | 6.17 | 6.89 | 6.89 | 5.48 | 5.48 |
 | R_on of the reset pair (Ω) | 21.9 | 30.0 | 35.6 | 22.2 | 12.8 |
 | R_clamp (Ω) | 21.8 | 29.9 | 35.5 | 22.1 | 12.8 |
-| RS release (ns) | 7.75 | 8.39 | 8.47 | 7.07 | 6.97 |
+| RS release (ns) | 7.63 | 8.44 | 8.43 | 6.88 | 6.80 |
 
 Model bench at each corner, nominal sample: the parameters come from block runs of that bench, the circuit is the whole circuit with the core extracted, and the residual is the same measurement on both waveforms.
 

@@ -139,7 +139,7 @@ crossed windows, with tp_core extracted, run with `signoff sim` at tt.
 | the crossed windows held 121 mV and 146 mV against true peaks of 23 mV and 39 mV (RSTEN 1 and 0) | the steering pair passes half its tail at zero error, so once the latch has armed on a slow input the held value runs on at 145 mV/ns for the lag of the gain chain and then creeps, while the chain's output saturates at only −0.35 V; the positive pulse never shows this because its error falls far below zero between pulses | the steering tail follows SEL: 290 µA in the straight mode as before, 24 µA in the crossed and zero modes (45.5 mV and 71.0 mV) |
 | 48 µA in the crossed and zero modes, tried first, held 58.6 mV and 83.7 mV | the same run-on, a sixth as fast | 24 µA |
 | with 24 µA the negative windows still hold 43 mV to 53 mV above their followed true peaks at ss_hot and ff_hot, beyond 10% of the positive peak | the same run-on and creep, larger hot | not mended; the selftest row stays on the pending list |
-| the zero window holds 34.1 mV at ss_cold against a range of 35.5 mV | the weaker boost at ss_cold leaves the pad that started higher relaxing after the clear, the held difference falls by about 6 mV and the latch arms | not mended |
+| the zero window holds 34.0 mV at ss_cold against a range of 34.7 mV (clean-clone sign-off run) | the weaker boost at ss_cold leaves the pad that started higher relaxing after the clear, the held difference falls by about 6 mV and the latch arms | not mended |
 | the held peak read 10.5% low with ff devices at 1.98 V, −20 C and high passives (a crossing, 9.9% low with the fourth detector) | the fifth detector holds the straight mode 1.8% to 4.8% lower than the fourth at tt, ss_hot, ff_hot and ff_cold (0.9% higher at ss_cold); whether the pad boost or the split steering tail (4 µm and 44 µm devices in place of one 48 µm device) moved it was not isolated | not mended in the detector; with the release timer's second trip (below) `make crossings` reads 9.9% low there, inside the limit by 0.1%, and what moved it was not isolated |
 | stage-2 loads 1.5 times as long, tried in a scratch deck, lowered the crossed window with RSTEN 0 from 147 mV to 114 mV | more gain shortens the run-on only in proportion | not kept, as it also changes the straight mode's loop |
 
@@ -180,6 +180,12 @@ sample with the residual bench in a scratch configuration, released at 8.75 ns (
 1.62 V, −20 C), 8.69 ns (sf, 1.62 V, 85 C), 8.22 ns (sf, 1.98 V, 85 C, narrowest pulse
 0.89 ns) and 7.80 ns (fs, 1.62 V, −20 C), with residuals of 0.009 mV or less; they were not
 run with mismatch.
+
+The comparator lowers the peak by 2% to 3% at the five corners (445 mV to 435 mV at tt in
+the pulse bench) and widens the pulse by about 0.01 ns. A scratch run at tt that fed the
+gates of its tail, bleeds and output sink from a copy of NB through an ideal follower gave
+445.1 mV, so the cause is those four devices on NB, by their gate load or the kick of
+their drains; the two were not split. It is not mended, as every row still holds.
 
 Before the second trip, changes to the nfet sense alone were run: a wider or degenerated
 sense device, a pfet load in place of the res_high_po load, and the two loads in

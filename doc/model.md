@@ -33,10 +33,10 @@ reset.
 | 100 MHz line | first harmonic of one period of OUTP − OUTN, of the whole period and of the residual window (9 ns to 10 ns) alone; the rejection is their ratio in dB | `line`, `rejection_db` |
 
 Beside the integrated model the bench prints the closed forms at the corner: the voltage that
-the reset leaves on C (`reset_left_uv`, 0.05 µV at tt), the release's differential step
-(`release_step_uv`, 7.5 µV, against 7.8 µV that the integrated model leaves in the window) and
+the reset leaves on C (`reset_left_uv`, 0.08 µV at tt), the release's differential step
+(`release_step_uv`, 7.5 µV, against 7.6 µV that the integrated model leaves in the window) and
 the tail that a plain first-order high pass of R·C would leave at 9 ns in steady state with
-RSTEN at 0 (`first_order_off_tail_mv`, −27.0 mV, against 36.8 mV from the two-node model). These
+RSTEN at 0 (`first_order_off_tail_mv`, −26.6 mV, against 36.8 mV from the two-node model). These
 come from the tt run of the agreement table below.
 
 ## Parameters
@@ -47,10 +47,10 @@ core as the configuration extracts it and the other blocks from their schematics
 | Parameter | Block run | tt |
 |---|---|---|
 | Width code | the code search of the residual bench, on the whole circuit | 3 |
-| Shaper current i(t, v) | pulse path (tp_bias, tp_vcmbuf, tp_trigen, tp_swctl, one drawn core loading T) driving 14 copies of the drawn core whose PU and PD are brought out and held at VCM + v, PU from −0.3 V to 1.35 V and PD from 0.3 V to −0.65 V, in 0.15 V steps where the current is smooth and down to 25 mV where it bends; T, NB and PB reach the copies through ideal followers; the table is resampled along v by a monotone cubic at 5 mV | 344 µA (PU) and 381 µA (PD) at v = 0 |
-| Clamp open, RS close, CLAMP close, RS release | the same run, crossings of VDD/2 in the second period | 0.77, 4.02, 4.06, 7.75 ns |
+| Shaper current i(t, v) | pulse path (tp_bias, tp_vcmbuf, tp_trigen, tp_swctl, one drawn core loading T) driving 14 copies of the drawn core whose PU and PD are brought out and held at VCM + v, PU from −0.3 V to 1.35 V and PD from 0.3 V to −0.65 V, in 0.15 V steps where the current is smooth and down to 25 mV where it bends; T, NB and PB reach the copies through ideal followers; the table is resampled along v by a monotone cubic at 5 mV | 336 µA (PU) and 372 µA (PD) at v = 0 |
+| Clamp open, RS close, CLAMP close, RS release | the same run, crossings of VDD/2 in the second period | 0.78, 4.04, 4.07, 7.63 ns |
 | Release charge q of each side | the same run, a drawn core with T held low and the test mux and detector on its outputs: its output at 9 ns, referred back through the model's own network | −41.8 fC |
-| R, C, C_out, C_pu, rest conductance, R_clamp, R_on | small-signal run of the drawn core with its bias, VCM buffer, mixer load, the test mux and detector (off, as in mission mode) and the top level's wire estimates: a differential current into OUTP and OUTN with the clamps closed, open, and with the pair closed, and into PU and PD with everything open; one least-squares fit of all four (worst error 0.42%) | 835 Ω, 6.17 pF, 0.215 pF, 0.298 pF, 18.4 kΩ, 21.9 Ω, 21.9 Ω |
+| R, C, C_out, C_pu, rest conductance, R_clamp, R_on | small-signal run of the drawn core with its bias, VCM buffer, mixer load, the test mux and detector (off, as in mission mode) and the top level's wire estimates: a differential current into OUTP and OUTN with the clamps closed, open, and with the pair closed, and into PU and PD with everything open; one least-squares fit of all four (worst error 0.38%) | 835 Ω, 6.17 pF, 0.215 pF, 0.298 pF, 18.4 kΩ, 21.8 Ω, 21.9 Ω |
 | Stage noise and slope | the stages of the jitter bench's deck (a .noise estimate, as that bench says), at width code 3 | 1.24 ps in quadrature |
 
 The pulse path feeds T, NB and PB to the copies through followers because each pulse kicks
@@ -67,18 +67,20 @@ model missed its agreement by 1.39 mV at ff_cold and 0.52 mV at ff_hot.
 
 ## Agreement
 
-Figures of `signoff sim signoff/tidypulse.toml model --corner CORNER --samples 0`, tp_core
+Figures of the model bench in the clean-clone sign-off run of revision c1519d1 (`signoff run
+signoff/tidypulse.toml`; `signoff sim signoff/tidypulse.toml model --corner CORNER --samples 0`
+runs the same bench alone), tp_core
 extracted from its layout and the other blocks from their schematics, nominal sample. The
 residual is the project's measurement (largest |OUTP − OUTN| from 9 ns after each of triggers
 5 to 8 to the next) on the whole circuit and on the model's waveform alike.
 
 | Corner | Residual, RSTEN 1, model (mV) | circuit (mV) | Residual, RSTEN 0, model (mV) | circuit (mV) | Error (mV) | Line rejection (dB) | Jitter, model (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0078 | 0.0071 | 25.38 | 25.07 | 0.309 | 97.0 | 1.24 |
-| ss_cold | 0.0065 | 0.0024 | 18.07 | 17.71 | 0.356 | 95.3 | 1.51 |
-| ss_hot | 0.0119 | 0.0336 | 13.79 | 13.50 | 0.286 | 90.9 | 1.62 |
-| ff_hot | 0.0067 | 0.0067 | 31.57 | 31.52 | 0.051 | 99.6 | 2.58 |
-| ff_cold | 0.0063 | 0.0062 | 40.74 | 40.70 | 0.040 | 100.5 | 1.23 |
+| tt | 0.0076 | 0.0070 | 25.13 | 24.82 | 0.313 | 97.1 | 1.24 |
+| ss_cold | 0.0066 | 0.0027 | 17.82 | 17.48 | 0.346 | 95.0 | 1.51 |
+| ss_hot | 0.0143 | 0.0392 | 13.61 | 13.33 | 0.286 | 89.1 | 1.62 |
+| ff_hot | 0.0062 | 0.0064 | 31.37 | 31.33 | 0.041 | 100.0 | 2.58 |
+| ff_cold | 0.0059 | 0.0061 | 40.44 | 40.43 | 0.011 | 100.8 | 1.23 |
 
 The specification's limit on the error is 0.5 mV, so the model meets it at all five corners.
 The line rejection's stretch goal is 15 dB, met everywhere by a wide margin. The jitter is the
@@ -86,13 +88,13 @@ jitter bench's own .noise estimate and agrees with that bench.
 
 | Corner | Amplitude, model (mV) | Width, model (ns) | Code |
 |---|---|---|---|
-| tt | 444 | 1.031 | 3 |
-| ss_cold | 351 | 0.928 | 1 |
-| ss_hot | 342 | 0.989 | 1 |
-| ff_hot | 527 | 1.032 | 3 |
-| ff_cold | 545 | 1.029 | 5 |
+| tt | 434 | 1.039 | 3 |
+| ss_cold | 344 | 0.933 | 1 |
+| ss_hot | 334 | 0.995 | 1 |
+| ff_hot | 515 | 1.041 | 3 |
+| ff_cold | 532 | 1.038 | 5 |
 
-The model's envelope lies within 7 mV and 0.03 ns of the pulse bench's at the same code. It is
+The model's envelope lies within 9 mV and 0.03 ns of the pulse bench's at the same code. It is
 smaller at every corner and narrower at all but ff_cold (the pulse bench's figures are those of
 the README).
 
@@ -105,7 +107,7 @@ microseconds while the pulse shrinks. The model's steady state with RSTEN at 0 i
 `residual_off_steady_model_mv` (36.8 mV at tt) and is not compared with the circuit.
 
 The error that is left is largest at ss_cold and tt, where the model's residual with RSTEN
-at 0 is 2.0% and 1.2% high. In scratch runs of the whole circuit that saved PU and PD, the
+at 0 is 1.9% and 1.2% high. In scratch runs of the whole circuit that saved PU and PD, the
 third attempt's table (see the Model section of Design failures) along the circuit's own PD gave 15 fC more charge in the eighth period than the circuit
 took (171 fC) at ss_cold, 10 fC more at tt and 3 fC more at ff_cold, while PU agreed within
 6 fC. The excess grows with the drift of T along the burst, which the two-trigger block run

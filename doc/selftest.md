@@ -103,12 +103,13 @@ The Icarus shim in ngspice cannot step back when ngspice rejects a time point af
 sequencer has advanced, and it prints an error each time. The bench accepts these steps
 up to 20 ps, a fifth of the bridges' edges, prints the largest as `reversal_ps`, and fails
 on any other error. They come just after the trigger edges on which the sequencer's
-outputs change, after its output events, and the runs below stepped back at most 8.6 ps.
+outputs change, after its output events, and the runs below stepped back at most 9.3 ps.
 
 ### Results
 
-Held values (ATP − ATN), true peaks and the unfiltered negative spikes in mV, from
-`signoff sim signoff/tidypulse.toml selftest --corner CORNER`, with tp_core extracted and the
+Held values (ATP − ATN), true peaks and the unfiltered negative spikes in mV, from the
+selftest bench in the clean-clone sign-off run of revision c1519d1 (`signoff sim
+signoff/tidypulse.toml selftest --corner CORNER` runs it alone), with tp_core extracted and the
 other blocks from their schematics, on the fifth detector (pad boost after TEST rises,
 steering tail of 24 µA in the crossed and zero modes). The sequence takes about 7 minutes
 per corner.
@@ -116,20 +117,20 @@ per corner.
 | Window | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | width code | 3 | 1 | 1 | 3 | 5 |
-| zero, held | −4.0 | 34.1 | −2.4 | 8.0 | 30.5 |
-| range of the zero and negative windows (±10% of the positive peak) | 42.9 | 35.5 | 34.1 | 51.2 | 52.9 |
-| positive, held / true | 422.3 / 429.3 | 335.9 / 354.6 | 354.7 / 341.0 | 519.1 / 511.8 | 510.8 / 528.5 |
-| negative with RSTEN 1, held / followed true / spike | 45.5 / 23.5 / 41.2 | 34.5 / 18.1 / 26.7 | 61.9 / 18.7 / 25.7 | 62.5 / 31.8 / 59.2 | 33.5 / 24.5 / 64.4 |
-| negative with RSTEN 0, held / followed true / spike | 71.0 / 38.8 / 41.2 | 51.8 / 34.0 / 37.0 | 71.0 / 26.9 / 30.0 | 92.2 / 39.6 / 43.1 | 72.8 / 50.3 / 52.9 |
-| DC check, held / VCM | 594.9 / 593.2 | 534.0 / 530.7 | 535.2 / 532.9 | 653.0 / 649.2 | 654.1 / 655.9 |
-| largest step back of the Icarus shim (ps) | 8.3 | 8.6 | 8.6 | 9.2 | 0.0 |
+| zero, held | −4.0 | 34.0 | −2.4 | 8.0 | −2.6 |
+| range of the zero and negative windows (±10% of the positive peak) | 42.1 | 34.7 | 33.3 | 50.1 | 51.7 |
+| positive, held / true | 417.3 / 420.5 | 331.9 / 347.4 | 351.6 / 333.4 | 513.1 / 501.1 | 503.3 / 517.4 |
+| negative with RSTEN 1, held / followed true / spike | 45.4 / 23.1 / 40.6 | 34.3 / 17.9 / 26.2 | 61.8 / 18.4 / 25.3 | 62.6 / 31.4 / 58.5 | 33.4 / 24.2 / 63.1 |
+| negative with RSTEN 0, held / followed true / spike | 70.8 / 38.8 / 41.2 | 51.6 / 34.0 / 36.8 | 70.8 / 26.9 / 30.0 | 92.1 / 39.6 / 43.1 | 72.7 / 50.3 / 52.9 |
+| DC check, held / VCM | 595.0 / 593.8 | 534.6 / 531.9 | 535.5 / 532.8 | 652.2 / 653.6 | 654.1 / 656.1 |
+| largest step back of the Icarus shim (ps) | 8.6 | 8.6 | 8.6 | 9.3 | 0.0 |
 | errors | 0 | 0 | 2 | 1 | 0 |
 
-Every corner passes the positive window (5.3% low to 4.0% high), the DC check (within
-3.8 mV) and the reset pair check. tt, ss_cold and ff_cold show no error. At ss_hot both
+Every corner passes the positive window (4.5% low to 5.5% high), the DC check (within
+2.7 mV) and the reset pair check. tt, ss_cold and ff_cold show no error. At ss_hot both
 negative windows and at ff_hot the negative window with RSTEN at 0 hold more than 10% of the
-positive peak above their followed true peaks (by 43.2 mV and 44.1 mV against 34.1 mV, and by
-52.6 mV against 51.2 mV), so the selftest row stays on the pending list.
+positive peak above their followed true peaks (by 43.4 mV and 43.9 mV against 33.3 mV, and by
+52.6 mV against 50.1 mV), so the selftest row stays on the pending list.
 
 The followed true negative peak with RSTEN at 1 is a third to a half of the spike at the RS close,
 and with RSTEN at 0 it is close to the spike, because there the baseline stays shifted for
@@ -139,7 +140,7 @@ steering pair, which passes half its tail at zero error, runs the held value on 
 of the gain chain, and the held value then creeps up by about 1 mV per trigger. A steering
 tail of 24 µA in these modes, against 290 µA in the straight mode, keeps this within the
 range at tt, ss_cold and ff_cold (see Design failures, fifth cut). The zero window reads −4.0 mV at tt. At ss_cold it
-reads 34.1 mV against a range of 35.5 mV: the pad boost is weaker there, so the pad that
+reads 34.0 mV against a range of 34.7 mV: the pad boost is weaker there, so the pad that
 started higher still relaxes after the clear, the held difference falls by about 6 mV, the
 latch arms and the slow steering creeps.
 
