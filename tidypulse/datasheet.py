@@ -153,9 +153,6 @@ CROSSINGS_DOC = Path("doc/crossings.md")
 CROSSINGS_CONFIG = Path("benches/crossings.toml")
 # rows of the crossings page that each pending crossing entry stands for, in words
 CROSSING_ROWS = {
-    "crossing_peakhold": {
-        "Differential peak held in test mode": "the held peak's error against the true peak, limit 10%",
-    },
     "crossing_reset_timing": {
         "Envelope left as RS starts to close": "the envelope left as RS starts to close, limit 1%",
         "Time that the reset pair and the rest clamps are both closed":
@@ -196,6 +193,9 @@ def crossing_misses():
 def crossing_clauses(pending):
     """Each pending crossing entry in words, with its missed rows from the crossings page."""
     misses = crossing_misses()
+    unknown = [key for key in pending if key.startswith("crossing_") and key not in CROSSING_ROWS]
+    if unknown:
+        raise DatasheetError(f"no rows of {CROSSINGS_DOC} are named for {', '.join(unknown)}")
     clauses = []
     for key, rows in CROSSING_ROWS.items():
         if key not in pending:
@@ -228,7 +228,8 @@ def crossing_note(crossing):
 
 def electrical(rows, crossing):
     table = corner_table(rows, ELECTRICAL, "Parameter")
-    missed = [f"`{key.split(':')[-1]}`" for key in pending_keys() if key.startswith("tidypulse:spec:")]
+    pending = pending_keys()
+    missed = [f"`{key.split(':')[-1]}`" for key in pending if key.startswith("tidypulse:spec:")]
     notes = ["Columns tt to ff_cold hold the figure at each corner, and Min and Max the range over "
              "them. The residual and the release are the mean plus three standard deviations of "
              "20 mismatch samples at each corner. Power is judged at tt alone. The power-down current "
@@ -239,7 +240,6 @@ def electrical(rows, crossing):
     if over:
         notes.append("The jitter misses its stretch goal of 2 ps with " + ", ".join(over) + ".")
     notes.append(crossing_note(crossing))
-    pending = pending_keys()
     crossings = crossing_clauses(pending)
     if missed or crossings:
         text = "Rows that the design does not meet yet, and which stay on the pending list: "

@@ -37,13 +37,10 @@ def main():
     for trigger, end in zip(measured, ends):
         close = closes[(closes > trigger) & (closes < end)]
         if len(close) == 0:
-            continue
+            fail(f"RS does not close after the trigger at {trigger * 1e9:.2f} ns")
         after = releases[releases > close[-1]]
         # still closed as the run ends: the end is a lower bound of the release
         found.append((trigger, float(after[0]) if len(after) else float(time[-1])))
-    figure("rs_closed_windows", len(found))
-    if not found:
-        fail("RS closes in none of the measured windows")
     figure("rs_release_ns", max(release - trigger for trigger, release in found) * 1e9)
 
     # the differential spike of the last release inside the run and the step that it leaves
