@@ -62,7 +62,7 @@ core-timing: deps netlists
 	$(PYTHON) -m tidypulse.core_timing
 
 # crossing runs outside CI, recorded in doc/crossings.md
-crossings: deps netlists
+crossings: deps netlists layout
 	$(PYTHON) -m tidypulse.crossings
 
 # tp_selftest in Icarus, then through the stock flow (about a minute) with a picture of the routed block

@@ -240,3 +240,9 @@ crossing of the specification's ranges.
      - A comparator against a charge-shared MIM reference also trips the release.
      - Rows ``residual_ff_passives_high``, ``width_ff_passives_high`` and
        ``early_trigger``.
+   * - 24
+     - ff devices, high passives, 1.98 V, −20 °C, TEST raised from mission mode: held peak
+       10.3% low, as both input tails cut off one fold cascode between pulses.
+     - medium
+     - Fold sinks of 2.4 tails, steering tail 192 µA.
+     - Row ``peakhold_ff_passives_high``.

@@ -12,7 +12,8 @@ import tomllib
 from pathlib import Path
 
 CONFIG = Path("benches/crossings.toml")
-BENCHES = ["biasstb", "vcmstb", "pulse", "function", "supplystep", "residual", "peakhold"]
+BENCHES = ["biasstb", "vcmstb", "pulse", "function", "supplystep", "residual", "peakhold",
+           "peakhold_mission"]
 BLOCKS = {
     "biasstb": "tp_bias",
     "vcmstb": "tp_vcmbuf",
@@ -21,6 +22,7 @@ BLOCKS = {
     "supplystep": "tp_core",
     "residual": "tp_swctl, tp_core",
     "peakhold": "tp_tmux, tp_peakhold",
+    "peakhold_mission": "tp_tmux, tp_peakhold",
 }
 OUT = Path("build/crossings")
 NOMINAL = ["residual_mv", "rs_release_ns", "width_min_ns"]
@@ -99,9 +101,10 @@ def main():
               f"`make crossings` (`python3 -m tidypulse.crossings`). Benches and the blocks they "
               f"exercise: {benches}. The residual bench's figures above each table are those of its nominal "
               "sample, with no mismatch. "
-              "The crossing of ff devices with high passives at 1.98 V and 85 C is also judged in "
-              "`signoff/tidypulse_crossings.toml`, whose residual and narrowest-width rows take 20 "
-              "mismatch samples at every sign-off run.\n")
+              "The crossings of ff devices with high passives at 1.98 V are also judged in "
+              "`signoff/tidypulse_crossings.toml` at every sign-off run: at 85 C by its residual "
+              "and narrowest-width rows over 20 mismatch samples, and at -20 C by its row of the "
+              "peak held from mission mode (peakhold_mission).\n")
     DOC.write_text(header + "\n" + "\n\n".join(sections) + "\n")
 
 

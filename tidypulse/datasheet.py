@@ -214,16 +214,20 @@ def crossing_clauses(pending):
 
 
 def crossing_note(crossing):
-    """The rows of signoff/tidypulse_crossings.toml, judged with mismatch at every sign-off run."""
+    """The rows of signoff/tidypulse_crossings.toml, judged at every sign-off run."""
     try:
         residual = max(value for _, value in crossing["residual_ff_passives_high"])
         width = min(value for _, value in crossing["width_ff_passives_high"])
+        held = max(value for _, value in crossing["peakhold_ff_passives_high"])
     except KeyError as missing:
         raise DatasheetError(f"the crossing run has no row {missing}") from None
-    return ("At the crossing of ff devices with high passives at 1.98 V and 85 °C, which "
-            "`signoff/tidypulse_crossings.toml` judges at every sign-off run over 20 mismatch "
-            f"samples (extracted core), the residual is {residual:.3f} mV (mean + 3σ, limit 3 mV) "
-            f"and the narrowest pulse {width:.3f} ns (limits 0.8 ns to 1.2 ns).")
+    verdict = " (limit 10%)." if held <= 10 else ", which misses the 10% limit."
+    return ("Two crossings of ff devices with high passives at 1.98 V are judged at every "
+            "sign-off run by `signoff/tidypulse_crossings.toml` (extracted core). At 85 °C, over "
+            f"20 mismatch samples, the residual is {residual:.3f} mV (mean + 3σ, limit 3 mV) "
+            f"and the narrowest pulse {width:.3f} ns (limits 0.8 ns to 1.2 ns). At −20 °C the "
+            "peak held over a 32-pulse burst, with TEST raised from mission mode together with "
+            f"PHCLR and 2 pF on ATP and ATN, is {held:.2f}% from the true peak{verdict}")
 
 
 def electrical(rows, crossing):

@@ -216,7 +216,7 @@ C {lab_pin.sym} 2360 680 0 0 {name=l85 lab=TEST}
 C {lab_pin.sym} 2400 710 0 0 {name=l86 lab=PS}
 C {lab_pin.sym} 2400 680 0 0 {name=l87 lab=VDD}
 T {parks ps high} 2420 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 920 0 0 {name=MSP W=50 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 920 0 0 {name=MSP W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -224,8 +224,8 @@ C {lab_pin.sym} 320 890 0 0 {name=l88 lab=DP}
 C {lab_pin.sym} 280 920 0 0 {name=l89 lab=NL}
 C {lab_pin.sym} 320 950 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 320 920 0 0 {name=l91 lab=VSS}
-T {1.5 tails, tail plus cascode} 340 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 920 0 0 {name=MSN W=50 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+T {2.4 tails, so the cascode stays on with both tails} 340 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 920 0 0 {name=MSN W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -233,8 +233,8 @@ C {lab_pin.sym} 580 890 0 0 {name=l92 lab=DN}
 C {lab_pin.sym} 540 920 0 0 {name=l93 lab=NL}
 C {lab_pin.sym} 580 950 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 580 920 0 0 {name=l95 lab=VSS}
-T {1.5 tails, tail plus cascode} 600 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 920 0 0 {name=MCGP W=10 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {2.4 tails, so the cascode stays on with both tails} 600 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 920 0 0 {name=MCGP W=30 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -242,8 +242,8 @@ C {lab_pin.sym} 840 890 0 0 {name=l96 lab=WP}
 C {lab_pin.sym} 800 920 0 0 {name=l97 lab=VB}
 C {lab_pin.sym} 840 950 0 0 {name=l98 lab=DP}
 C {lab_pin.sym} 840 920 0 0 {name=l99 lab=VSS}
-T {fast cascode, 100 uA} 860 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 920 0 0 {name=MCGN W=10 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {fast cascode, 280 uA at the replica's density} 860 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 920 0 0 {name=MCGN W=30 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -251,8 +251,8 @@ C {lab_pin.sym} 1100 890 0 0 {name=l100 lab=WN}
 C {lab_pin.sym} 1060 920 0 0 {name=l101 lab=VB}
 C {lab_pin.sym} 1100 950 0 0 {name=l102 lab=DN}
 C {lab_pin.sym} 1100 920 0 0 {name=l103 lab=VSS}
-T {fast cascode, 100 uA} 1120 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 920 0 0 {name=MWP W=21 L=0.3 nf=7 mult=1 model=pfet_01v8 spiceprefix=X
+T {fast cascode, 280 uA at the replica's density} 1120 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 920 0 0 {name=MWP W=39 L=0.3 nf=13 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 1320 920 0 0 {name=l105 lab=PS}
 C {lab_pin.sym} 1360 950 0 0 {name=l106 lab=WP}
 C {lab_pin.sym} 1360 920 0 0 {name=l107 lab=VDD}
 T {cascode current plus load current} 1380 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 920 0 0 {name=MWN W=21 L=0.3 nf=7 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 920 0 0 {name=MWN W=39 L=0.3 nf=13 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -664,7 +664,7 @@ C {lab_pin.sym} 2360 2120 0 0 {name=l290 lab=TD}
 C {lab_pin.sym} 2400 2150 0 0 {name=l291 lab=VSS}
 C {lab_pin.sym} 2400 2120 0 0 {name=l292 lab=VSS}
 T {delay inverter, minimum} 2420 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2360 0 0 {name=MSTF W=44 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 2360 0 0 {name=MSTF W=28 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -672,7 +672,7 @@ C {lab_pin.sym} 320 2330 0 0 {name=l291 lab=ST}
 C {lab_pin.sym} 280 2360 0 0 {name=l292 lab=STF}
 C {lab_pin.sym} 320 2390 0 0 {name=l293 lab=VSS}
 C {lab_pin.sym} 320 2360 0 0 {name=l294 lab=VSS}
-T {4.4x nl, 266 uA more in the straight mode, sets its step} 340 2290 0 0 0.2 0.2 {}
+T {2.8x nl, 168 uA more in the straight mode, sets its step} 340 2290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 2360 0 0 {name=MSFP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -745,4 +745,4 @@ C {lab_pin.sym} 2360 2360 0 0 {name=l324 lab=FAST}
 C {lab_pin.sym} 2400 2390 0 0 {name=l325 lab=VSS}
 C {lab_pin.sym} 2400 2360 0 0 {name=l326 lab=VSS}
 T {inverter, minimum} 2420 2290 0 0 0.2 0.2 {}
-T {the steering passes half its tail at zero error, so after arming on a slow input the held value runs on for the chain's lag; the crossed and zero modes only see slow inputs and steer with a twelfth of the tail} 280 2290 0 0 0.2 0.2 {}
+T {the steering passes half its tail at zero error, so after arming on a slow input the held value runs on for the chain's lag; the crossed and zero modes only see slow inputs and steer with an eighth of the tail} 280 2290 0 0 0.2 0.2 {}

@@ -162,7 +162,7 @@ drawn cell, so its schematic carries no wire estimates.
 | tp_dcblock | MIM C of four 27 µm units from PU to OUTP and PD to OUTN, 0.7 kΩ res_high_po to VCM, the reset pair in one isolated p-well with its body on VCM, dummies on RSB and decoupling on VCM |
 | tp_vcmbuf | five-transistor OTA buffering VREF onto VCM, with VCM decoupling |
 | tp_tmux | three PMOS input pairs on OUTP/OUTN, OUTN/OUTP and VCM/VCM that select by their tails, and the ATP/ATN output mux, whose follower outputs are boosted for about 17 ns after TEST rises so that both pads settle while the detector is still cleared |
-| tp_peakhold | one PMOS pair per wire against its own hold node, an NMOS lvt steering pair that moves the hold nodes while the input exceeds them, an arming latch, and followers of L = 2 µm driving ATP and ATN; the hold capacitors are cleared while PHCLR is high and parked on VCM while TEST is low, and the clear is held about 25 ns after TEST rises while the bias settles; the steering tail is 290 µA in the straight mode and 24 µA in the crossed and zero modes, whose inputs are slow |
+| tp_peakhold | one PMOS pair per wire against its own hold node, a folded cascode whose sinks of 2.4 input tails keep both cascodes on while the input is far below the held value, an NMOS lvt steering pair that moves the hold nodes while the input exceeds them, an arming latch, and followers of L = 2 µm driving ATP and ATN; the hold capacitors are cleared while PHCLR is high and parked on VCM while TEST is low, and the clear is held about 25 ns after TEST rises while the bias settles; the steering tail is 192 µA in the straight mode and 24 µA in the crossed and zero modes, whose inputs are slow |
 
 ### tp_core layout
 
@@ -200,6 +200,7 @@ the baseline just before that trigger, or it fails.
 | earlytrigger | code search, then a 100 MHz burst with one trigger 5.5 ns after the last; the closes of RS in the periods whose EDGE found the release timer running |
 | power, powerdown, enedge | supply power in a burst, supply current with EN low, output excursions across EN edges |
 | peakhold, holdstb | a self-test window in test mode (TEST low for eight periods, then TEST and a one-period PHCLR, then 32 triggers), and the peak-hold loop's phase margin |
+| peakhold_mission | the same window entered from mission mode: TEST and a one-period PHCLR rise just after the third trigger, 2 pF on ATP and ATN, time step at most 20 ps (`signoff/tidypulse_crossings.toml` and `make crossings`) |
 | selftest | tp_selftest in Icarus through d_cosim steps the circuit through its five windows of 32 triggers; the held value of each window against a range taken from the same run |
 | vcmstb, biasstb | phase margins of the VCM buffer and of the bias loop, through a Tian probe |
 | switch | the reset pair of the extracted core at its operating point |
@@ -235,14 +236,17 @@ transistors, and at four crossings it fails: RS starts to close with 1.31% to 3.
 envelope left (tt with low passives, ss at 1.62 V and −20 °C with typical and with low
 passives, ff at 1.62 V and 85 °C with low passives), and with low passives the on-time
 falls to 2.68 ns to 2.83 ns against 3 ns. These cases are on the pending list. The held
-peak is within 10% of the true peak at every crossing, closest to the limit with ff
-devices at 1.98 V, −20 °C and high passives, where it reads 9.9% low.
+peak is within 6.1% of the true peak at every crossing with the peak-hold bench, and within
+6.0% with TEST raised from mission mode (peakhold_mission bench). With ff devices at
+1.98 V, −20 °C and high passives, which `signoff/tidypulse_crossings.toml` also judges at
+every sign-off run, the peak held from mission mode reads 5.7% low.
 
 The limits are the specification's, locked in `signoff/tidypulse.limits.toml` and
 `signoff/tp_core.limits.toml` (copies of the locked files, never edited).
 `signoff/tidypulse.toml` judges the whole circuit with tp_core extracted,
 `signoff/tp_core.toml` judges the drawn core alone (DRC, LVS, extraction and its residual),
-and `signoff/tidypulse_crossings.toml` holds the project's rows at a crossing of the ranges
-(residual and narrowest pulse with ff devices, high passives, 1.98 V and 85 °C).
+and `signoff/tidypulse_crossings.toml` holds the project's rows at two crossings of the
+ranges (residual and narrowest pulse with ff devices, high passives, 1.98 V and 85 °C, and
+the peak held from mission mode at −20 °C).
 What is not met or not built yet is listed in `signoff/pending`. The design review is kept
 in `doc/design_review.rst`, and design failures met on the way in `doc/failures.md`.

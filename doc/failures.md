@@ -140,8 +140,24 @@ crossed windows, with tp_core extracted, run with `signoff sim` at tt.
 | 48 µA in the crossed and zero modes, tried first, held 58.6 mV and 83.7 mV | the same run-on, a sixth as fast | 24 µA |
 | with 24 µA the negative windows still hold 43 mV to 53 mV above their followed true peaks at ss_hot and ff_hot, beyond 10% of the positive peak | the same run-on and creep, larger hot | not mended; the selftest row stays on the pending list |
 | the zero window holds 34.0 mV at ss_cold against a range of 34.7 mV (clean-clone sign-off run) | the weaker boost at ss_cold leaves the pad that started higher relaxing after the clear, the held difference falls by about 6 mV and the latch arms | not mended |
-| the held peak read 10.5% low with ff devices at 1.98 V, −20 C and high passives (a crossing, 9.9% low with the fourth detector) | the fifth detector holds the straight mode 1.8% to 4.8% lower than the fourth at tt, ss_hot, ff_hot and ff_cold (0.9% higher at ss_cold); whether the pad boost or the split steering tail (4 µm and 44 µm devices in place of one 48 µm device) moved it was not isolated | not mended in the detector; with the release timer's second trip (below) `make crossings` reads 9.9% low there, inside the limit by 0.1%, and what moved it was not isolated |
+| the held peak read 10.5% low with ff devices at 1.98 V, −20 C and high passives (a crossing, 9.9% low with the fourth detector) | the fifth detector holds the straight mode 1.8% to 4.8% lower than the fourth at tt, ss_hot, ff_hot and ff_cold (0.9% higher at ss_cold); whether the pad boost or the split steering tail (4 µm and 44 µm devices in place of one 48 µm device) moved it was not isolated | not mended in the fifth cut; with the release timer's second trip (below) `make crossings` read 9.9% low there with the peak-hold bench, and what moved it was not isolated; see the sixth cut |
 | stage-2 loads 1.5 times as long, tried in a scratch deck, lowered the crossed window with RSTEN 0 from 147 mV to 114 mV | more gain shortens the run-on only in proportion | not kept, as it also changes the straight mode's loop |
+
+## Sixth cut: tp_peakhold
+
+The sixth attempt keeps the fifth design and mends its straight mode for ff devices with
+high passives at 1.98 V and −20 C. Figures are of the whole circuit with tp_core extracted,
+from the peakhold_mission bench (TEST raised from mission mode together with PHCLR, 2 pF on
+ATP and ATN, 20 ps step) run with `signoff sim` at that crossing with code 2, and from
+scratch copies of its deck with the code held at 2 and the detector's devices edited.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| the held peak read 10.28% low at that crossing (451.1 mV against a true peak of 502.8 mV); the peak-hold bench, which starts in test mode and steps at most 50 ps, had read 9.9% | between pulses the error is about −450 mV, so both input pairs put their whole tails into one fold node, which exceeded its sink of 1.5 tails; that cascode cut off and its fold node rose to 0.85 V, and each pulse spent about 0.9 ns pulling it back before stage 1 could follow, so the steering turned on only when the pulse exceeded the held value by about 40 mV (hold 8.1% below the steady pulse peak, rising 0.1 mV per pulse) | fold sinks of 2.4 tails (MSP, MSN of 80 µm), so each cascode keeps about 80 µA with both tails on the other side, cascodes of 30 µm at the replica's density, and load sources of 39 µm for the extra cascode current: 3.7% low, hold 1.3% below the steady peak |
+| the detector's passives and bias, set to typical in scratch decks at that crossing (its res_high_po shortened by 1.137, its MIM shrunk by 1.125, MREF widened by 1.137 for NB), read 9.0% (resistors), 10.0% (capacitors), 8.9% (NB) and 7.5% low (all three) | the passives and NB account for about 2.5 points; the rest was the fold's recovery above | as above |
+| with the new fold and the steering tail at 290 µA the held peak read 6.2% high at ss_hot, 2.7% high at ff_hot and 1.6% high at tt from mission mode | the faster chain lets each step run on past the peak for the chain's lag, most at the hot corners | straight-mode steering tail of 192 µA (MSTF of 28 µm): 5.7% low at the crossing, and within 4.2% at the five corners in the peak-hold bench |
+| a steering tail of 120 µA, tried in scratch decks, read 6.8% low at the crossing and 6.2% low at ss_hot | too small a step to reach the peak in 32 pulses | not kept |
+| zero resistors of 250 Ω, tried in a scratch deck, moved the crossing by 0.3 point | the hold pins are kicked by the input pairs' gate charge during the pulse, but that is not the main term | not kept |
 
 ## Crossings
 

@@ -138,7 +138,7 @@ most of each period. The detector holds both negative windows 9 mV to 53 mV abov
 followed true peaks, most at the hot corners. Once the arming latch has set on a slow input, the
 steering pair, which passes half its tail at zero error, runs the held value on for the lag
 of the gain chain, and the held value then creeps up by about 1 mV per trigger. A steering
-tail of 24 µA in these modes, against 290 µA in the straight mode, keeps this within the
+tail of 24 µA in these modes, against 192 µA in the straight mode, keeps this within the
 range at tt, ss_cold and ff_cold (see Design failures, fifth cut). The zero window reads −4.0 mV at tt. At ss_cold it
 reads 34.0 mV against a range of 34.7 mV: the pad boost is weaker there, so the pad that
 started higher still relaxes after the clear, the held difference falls by about 6 mV, the
