@@ -96,7 +96,7 @@ adds about 2 pF to VCM's load and about 30 ns to the wake-up at the slow corners
   it at once, and RS stays open for that pulse, so the pulse starts from an unsettled
   baseline, is smaller, and is not reset before the next trigger.
 - OUTP and OUTN rest on VCM = VDD/3 between pulses, as do the shaper outputs PU and PD.
-- Test mode (TEST = 1) adds about 1.8 mA to the supply at tt, which the power budget of mission
+- Test mode (TEST = 1) adds about 2.0 mA to the supply at tt, which the power budget of mission
   mode does not include.
 - Each output drives the gates of a Gilbert quad (two nfet_01v8 of 20 µm by 0.15 µm per
   output). A heavier load widens the pulse.

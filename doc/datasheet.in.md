@@ -100,9 +100,9 @@ leave the 0.8 ns to 1.2 ns range.
 ## Power
 
 In mission mode (TEST at 0) the supply carries the bias, the VCM buffer, the triangle
-generator, the shaper and the switch control. Test mode adds about 1.8 mA at tt for the mux and
-the detector (read from a run of the peak-hold bench while the detector was designed, not a
-row of the sign-off run), which the power figure above does not include. With EN low every current
+generator, the shaper and the switch control. Test mode adds about 2.0 mA at tt for the mux and
+the detector (the mean supply current over two periods at the end of a scratch run of the
+peakhold_mission bench against two periods before TEST rose, not a row of the sign-off run), which the power figure above does not include. With EN low every current
 source is off, the outputs and VCM are pulled to VSS, and no node floats. Raising EN
 charges VCM and both filter capacitors through the VCM buffer, which sets the wake-up time.
 
