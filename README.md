@@ -36,16 +36,16 @@ netlist by the specification. The model rows compare the Python model with that 
 | Residual of tp_core alone, mean + 3σ of 20 samples (mV) | ≤ 3 | 0.132 | 0.073 | | 0.203 | | extracted core | met |
 | Wake-up from EN (ns) | ≤ 500 | 255 | 355 | 345 | 205 | 195 | extracted core | met |
 | Supply power at 100 MHz (mW) | ≤ 2 | 1.135 | | | | | extracted core | met |
-| Power-down current at 1.98 V, 85 °C (µA) | ≤ 2 | 0.138 (tt process) | 0.024 (ss process) | | 0.916 (ff process) | | extracted core | met |
-| Held peak against the true peak (%) | ≤ 10 | 2.6 | 5.0 | 0.9 | 1.5 | 5.6 | extracted core | met |
+| Power-down current at 1.98 V, 85 °C (µA) | ≤ 2 | 0.138 (tt process) | 0.024 (ss process) | | 0.915 (ff process) | | extracted core | met |
+| Held peak against the true peak (%) | ≤ 10 | 1.91 | 4.19 | 3.35 | 0.97 | 1.55 | extracted core | met |
 | Function: bad pulses in a burst from power-down | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
 | Self-test through the sequencer: windows out of range | 0 | 0 | 0 | 2 | 1 | 0 | extracted core and RTL | pending |
 | VCM and baselines against VDD/3 (mV, own row) | ≤ 20 | 7.0 | 8.5 | 8.2 | 9.9 | 7.2 | extracted core | met |
-| RS release after the trigger, mean + 3σ of 20 samples (ns, own row) | ≤ 8.5 | 7.57 | 8.37 | 8.37 | 6.84 | 6.78 | extracted core | met |
+| RS release after the trigger, mean + 3σ of 20 samples (ns, own row) | ≤ 8.5 | 7.57 | 8.37 | 8.36 | 6.84 | 6.78 | extracted core | met |
 | RS and CLAMP both closed (ns, own row) | ≥ 3 | 3.55 | 3.86 | 3.70 | 3.20 | 3.29 | extracted core | met |
 | CLAMP closing after RS (ns, own row) | ≤ 0.2 | 0.035 | 0.056 | 0.053 | 0.027 | 0.025 | extracted core | met |
 | Closes of RS on a trigger 5.5 ns after the last (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
-| Envelope left as RS starts to close (%, own row) | ≤ 1 | 0.50 | 0.44 | 0.36 | 0.13 | 0.57 | extracted core | met |
+| Envelope left as RS starts to close (%, own row) | ≤ 1 | 0.499 | 0.448 | 0.362 | 0.129 | 0.575 | extracted core | met |
 | Wrong-sign lobe before the peak (% of the peak, own row) | ≤ 5 | 0.11 | 0.14 | 0.23 | 0.14 | 0.06 | extracted core | met |
 | Residual with a 3 mA supply step (mV, own row) | ≤ 3 | 0.007 | 0.010 | 0.049 | 0.006 | 0.006 | extracted core | met |
 | Outputs beyond −0.3 V and VDD + 0.3 V across EN edges (mV, own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
@@ -53,9 +53,9 @@ netlist by the specification. The model rows compare the Python model with that 
 | Reset pair on-resistance mismatch (%, own row) | ≤ 1 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
 | VCM buffer phase margin (°) | ≥ 60 | 85.2 | 86.8 | 86.9 | 84.6 | 83.0 | schematic | met |
 | Bias loop phase margin (°, own row) | ≥ 60 | 79.3 | 85.3 | 80.6 | 79.2 | 79.2 | schematic | met |
-| Peak-hold loop phase margin (°, own row) | ≥ 60 | 93.4 | 97.2 | 99.1 | 87.2 | 86.5 | schematic | met |
+| Peak-hold loop phase margin (°, own row) | ≥ 60 | 93.4 | 98.6 | 98.7 | 86.5 | 86.5 | schematic | met |
 | Jitter, estimate from .noise (ps, stretch) | ≤ 2 | 1.24 | 1.51 | 1.62 | 2.58 | 1.23 | tp_shaper schematic | missed, printed |
-| Model against the circuit, residual with RSTEN at 1 and at 0, larger error (mV) | ≤ 0.5 | 0.313 | 0.346 | 0.286 | 0.041 | 0.011 | model and extracted core | met |
+| Model against the circuit, residual with RSTEN at 1 and at 0, larger error (mV) | ≤ 0.5 | 0.309 | 0.345 | 0.286 | 0.039 | 0.013 | model and extracted core | met |
 | Residual window's 100 MHz line below the pulse train's (dB, stretch) | ≥ 15 | 97.1 | 95.0 | 89.1 | 100.0 | 100.8 | model | met, printed |
 
 | Row of the self-test logic | Limit | Figure | Status |
@@ -68,8 +68,8 @@ netlist by the specification. The model rows compare the Python model with that 
 
 Every figure above comes from `signoff run` on `signoff/tidypulse.toml` and
 `signoff/tp_core.toml`, as `.ci/run` ran them with `signoff/tidypulse_crossings.toml` on a
-clean clone of revision c1519d1 (verdicts SIGNOFF OPEN for tidypulse and SIGNOFF PASS for
-the other two, 59 minutes on eight cores in all, above the specification's aim of 30
+clean clone of revision c64cc90 (verdicts SIGNOFF OPEN for tidypulse and SIGNOFF PASS for
+the other two, 61 minutes on eight cores in all, above the specification's aim of 30
 minutes; reports in `build/signoff/*/report.json`). "Extracted core" means the whole circuit with tp_core
 from its layout and the other blocks from their schematics. The pulse, residual (nominal
 sample), power and function figures at tt are also printed by `make main`, which plots the

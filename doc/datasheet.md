@@ -1,6 +1,6 @@
 # tidypulse datasheet
 
-Written by `tidypulse/datasheet.py` from `doc/datasheet.in.md` and the clean-clone run of `.ci/run` on revision c1519d1 (signoff run of the three configurations, verdicts SIGNOFF OPEN for tidypulse and SIGNOFF PASS for tidypulse_crossings and tp_core, 59 minutes on eight cores). Every figure names its source: the extracted core is the whole circuit with tp_core extracted from its layout and the other blocks as schematics, in ngspice 45 on the sky130A PDK.
+Written by `tidypulse/datasheet.py` from `doc/datasheet.in.md` and the clean-clone run of .ci/run on revision c64cc90. Every figure names its source: the extracted core is the whole circuit with tp_core extracted from its layout and the other blocks as schematics, in ngspice 45 on the sky130A PDK.
 
 ## Description
 
@@ -71,14 +71,14 @@ of the passives.
 |---|---|---|---|---|---|---|---|---|---|---|
 | Peak differential envelope | ≥ 200 | 435 | 350 | 342 | 518 | 534 | 342 | 534 | mV | extracted core |
 | Width at half maximum, code chosen per corner | 0.8 to 1.2 | 1.04 | 0.961 | 1.02 | 1.05 | 1.03 | 0.961 | 1.05 | ns | extracted core |
-| Residual from 9 ns to the next trigger, mean + 3σ of 20 samples | ≤ 3 | 0.0978 | 0.0572 | 0.0994 | 0.155 | 0.155 | 0.0572 | 0.155 | mV | extracted core |
+| Residual from 9 ns to the next trigger, mean + 3σ of 20 samples | ≤ 3 | 0.0977 | 0.0569 | 0.0993 | 0.155 | 0.155 | 0.0569 | 0.155 | mV | extracted core |
 | Wake-up from EN to the first good pulse | ≤ 500 | 255 | 355 | 345 | 205 | 195 | 195 | 355 | ns | extracted core |
 | Supply power at 100 MHz | ≤ 2 | 1.13 |  |  |  |  | 1.13 | 1.13 | mW | extracted core |
-| Power-down current at 1.98 V, 85 °C | ≤ 2 | 0.138 | 0.0242 | 0.0242 | 0.916 | 0.916 | 0.0242 | 0.916 | µA | extracted core |
-| Held peak against the true peak, 32-pulse burst | ≤ 10 | 2.63 | 4.98 | 0.856 | 1.53 | 5.58 | 0.856 | 5.58 | % | extracted core |
+| Power-down current at 1.98 V, 85 °C | ≤ 2 | 0.138 | 0.024 | 0.024 | 0.915 | 0.915 | 0.024 | 0.915 | µA | extracted core |
+| Held peak against the true peak, 32-pulse burst | ≤ 10 | 1.91 | 4.19 | 3.35 | 0.974 | 1.55 | 0.974 | 4.19 | % | extracted core |
 | Trigger-to-pulse jitter, rms, estimate from .noise | ≤ 2 (stretch) | 1.24 | 1.51 | 1.62 | 2.58 | 1.23 | 1.23 | 2.58 | ps | tp_shaper schematic |
 | Residual window's 100 MHz line below the pulse train's | ≥ 15 (stretch) | 97.1 | 95 | 89.1 | 100 | 101 | 89.1 | 101 | dB | model |
-| Model against the circuit, residual with RSTEN at 1 and at 0 | ≤ 0.5 | 0.313 | 0.346 | 0.286 | 0.0412 | 0.0109 | 0.0109 | 0.346 | mV | model and extracted core |
+| Model against the circuit, residual with RSTEN at 1 and at 0 | ≤ 0.5 | 0.309 | 0.345 | 0.286 | 0.0392 | 0.0133 | 0.0133 | 0.345 | mV | model and extracted core |
 | Width at code 7 over the width at code 0 | ≥ 2.2 | 2.45 | 2.56 | 2.57 | 3.16 | 2.56 | 2.45 | 3.16 |  | extracted core |
 | VCM and both baselines against VDD/3 before each trigger | ≤ 20 | 7.02 | 8.51 | 8.19 | 9.92 | 7.25 | 7.02 | 9.92 | mV | extracted core |
 | Residual with a 3 mA load step on a 1 Ω supply feed | ≤ 3 | 0.007 | 0.0099 | 0.0488 | 0.0064 | 0.0061 | 0.0061 | 0.0488 | mV | extracted core |
@@ -86,9 +86,9 @@ of the passives.
 | Outputs beyond −0.3 V and VDD + 0.3 V across EN edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | mV | extracted core |
 | Phase margin of the VCM buffer | ≥ 60 | 85.2 | 86.8 | 86.9 | 84.6 | 83 | 83 | 86.9 | ° | schematic |
 | Phase margin of the bias loop | ≥ 60 | 79.3 | 85.3 | 80.6 | 79.2 | 79.2 | 79.2 | 85.3 | ° | schematic |
-| Phase margin of the peak-hold loop | ≥ 60 | 93.4 | 97.2 | 99.1 | 87.2 | 86.5 | 86.5 | 99.1 | ° | schematic |
+| Phase margin of the peak-hold loop | ≥ 60 | 93.4 | 98.6 | 98.7 | 86.5 | 86.5 | 86.5 | 98.7 | ° | schematic |
 
-Columns tt to ff_cold hold the figure at each corner, and Min and Max the range over them. The residual and the release are the mean plus three standard deviations of 20 mismatch samples at each corner. Power is judged at tt alone. The power-down current is taken at 1.98 V and 85 °C with the process of each corner, so the two ss columns agree, as do the two ff columns. The jitter misses its stretch goal of 2 ps with 2.58 ps at ff_hot. At the crossing of ff devices with high passives at 1.98 V and 85 °C, which `signoff/tidypulse_crossings.toml` judges at every sign-off run over 20 mismatch samples (extracted core), the residual is 0.078 mV (mean + 3σ, limit 3 mV) and the narrowest pulse 0.905 ns (limits 0.8 ns to 1.2 ns). Rows that the design does not meet yet, and which stay on the pending list: `selftest`; and at crossings of the specification's ranges that the five corners do not reach, run by `make crossings` and recorded in `doc/crossings.md` (extracted core, nominal sample): the envelope left as RS starts to close, limit 1% (1.41% with ss devices at 1.62 V, −20 °C and typical passives; 1.31% with ff devices at 1.62 V, 85 °C and low passives; 1.34% with tt devices at 1.80 V, 27 °C and low passives; 3.276% with ss devices at 1.62 V, −20 °C and low passives) and the time that RS and the rest clamps are both closed, limit 3 ns (2.69 ns with ff devices at 1.62 V, 85 °C and low passives; 2.826 ns with tt devices at 1.80 V, 27 °C and low passives; 2.684 ns with ss devices at 1.62 V, −20 °C and low passives).
+Columns tt to ff_cold hold the figure at each corner, and Min and Max the range over them. The residual and the release are the mean plus three standard deviations of 20 mismatch samples at each corner. Power is judged at tt alone. The power-down current is taken at 1.98 V and 85 °C with the process of each corner, so the two ss columns agree, as do the two ff columns. The jitter misses its stretch goal of 2 ps with 2.58 ps at ff_hot. Two crossings of ff devices with high passives at 1.98 V are judged at every sign-off run by `signoff/tidypulse_crossings.toml` (extracted core). At 85 °C, over 20 mismatch samples, the residual is 0.078 mV (mean + 3σ, limit 3 mV) and the narrowest pulse 0.905 ns (limits 0.8 ns to 1.2 ns). At −20 °C the peak held over a 32-pulse burst, with TEST raised from mission mode together with PHCLR and 2 pF on ATP and ATN, is 5.69% from the true peak (limit 10%). Rows that the design does not meet yet, and which stay on the pending list: `selftest`; and at crossings of the specification's ranges that the five corners do not reach, run by `make crossings` and recorded in `doc/crossings.md` (extracted core, nominal sample): the envelope left as RS starts to close, limit 1% (1.418% with ss devices at 1.62 V, −20 °C and typical passives; 1.311% with ff devices at 1.62 V, 85 °C and low passives; 1.344% with tt devices at 1.80 V, 27 °C and low passives; 3.289% with ss devices at 1.62 V, −20 °C and low passives) and the time that RS and the rest clamps are both closed, limit 3 ns (2.69 ns with ff devices at 1.62 V, 85 °C and low passives; 2.826 ns with tt devices at 1.80 V, 27 °C and low passives; 2.684 ns with ss devices at 1.62 V, −20 °C and low passives).
 
 ![Pulse pair at the five corners](datasheet_pulse.png)
 
@@ -103,10 +103,10 @@ the next trigger.
 
 | Event | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Min | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Envelope left as RS starts to close, share of the peak | ≤ 1 | 0.496 | 0.444 | 0.362 | 0.129 | 0.571 | 0.129 | 0.571 | % | extracted core |
+| Envelope left as RS starts to close, share of the peak | ≤ 1 | 0.499 | 0.448 | 0.362 | 0.129 | 0.575 | 0.129 | 0.575 | % | extracted core |
 | CLAMP closing after RS | ≤ 0.2 | 0.0352 | 0.0556 | 0.0533 | 0.0274 | 0.0248 | 0.0248 | 0.0556 | ns | extracted core |
 | RS and CLAMP both closed | ≥ 3.0 | 3.55 | 3.86 | 3.7 | 3.2 | 3.29 | 3.2 | 3.86 | ns | extracted core |
-| RS release after TRIG, mean + 3σ of 20 samples | ≤ 8.5 | 7.57 | 8.37 | 8.37 | 6.84 | 6.78 | 6.78 | 8.37 | ns | extracted core |
+| RS release after TRIG, mean + 3σ of 20 samples | ≤ 8.5 | 7.57 | 8.37 | 8.36 | 6.84 | 6.78 | 6.78 | 8.37 | ns | extracted core |
 
 The envelope peaks 1.44 ns to 1.74 ns after TRIG at the chosen code (pulse bench, extracted core). The residual window runs from 9 ns to the next trigger at 10 ns.
 
@@ -139,9 +139,9 @@ Width at half maximum in ns of the second pulse of a two-trigger burst (pulse be
 ## Power
 
 In mission mode (TEST at 0) the supply carries the bias, the VCM buffer, the triangle
-generator, the shaper and the switch control. Test mode adds about 1.8 mA at tt for the mux and
-the detector (read from a run of the peak-hold bench while the detector was designed, not a
-row of the sign-off run), which the power figure above does not include. With EN low every current
+generator, the shaper and the switch control. Test mode adds about 2.0 mA at tt for the mux and
+the detector (the mean supply current over two periods at the end of a scratch run of the
+peakhold_mission bench against two periods before TEST rose, not a row of the sign-off run), which the power figure above does not include. With EN low every current
 source is off, the outputs and VCM are pulled to VSS, and no node floats. Raising EN
 charges VCM and both filter capacitors through the VCM buffer, which sets the wake-up time.
 
@@ -179,11 +179,11 @@ and STROBE is high for the last, when ATP − ATN is read.
 
 | Corner | Zero (mV) | Positive peak, held and true (mV) | Negative peak, RSTEN 1 (mV) | Negative peak, RSTEN 0 (mV) | DC check and VCM (mV) | Windows out of range |
 |---|---|---|---|---|---|---|
-| tt | -4.0 | 417.3 and 420.5 | 45.4 and 23.1 | 70.8 and 38.8 | 595.0 and 593.8 | 0 |
-| ss_cold | 34.0 | 331.9 and 347.4 | 34.3 and 17.9 | 51.6 and 34.0 | 534.6 and 531.9 | 0 |
-| ss_hot | -2.4 | 351.6 and 333.4 | 61.8 and 18.4 | 70.8 and 26.9 | 535.5 and 532.8 | 2 |
-| ff_hot | 8.0 | 513.1 and 501.1 | 62.6 and 31.4 | 92.1 and 39.6 | 652.2 and 653.6 | 1 |
-| ff_cold | -2.6 | 503.3 and 517.4 | 33.4 and 24.2 | 72.7 and 50.3 | 654.1 and 656.1 | 0 |
+| tt | -4.0 | 419.7 and 419.2 | 44.4 and 23.1 | 70.6 and 38.8 | 594.8 and 593.7 | 0 |
+| ss_cold | 34.6 | 336.5 and 347.2 | 35.1 and 17.9 | 52.0 and 34.0 | 534.5 and 532.0 | 0 |
+| ss_hot | -2.3 | 334.8 and 333.1 | 61.3 and 18.4 | 70.5 and 26.9 | 535.4 and 532.7 | 2 |
+| ff_hot | 8.0 | 510.8 and 500.3 | 63.1 and 31.4 | 91.7 and 39.5 | 652.1 and 653.4 | 1 |
+| ff_cold | -2.6 | 512.3 and 515.5 | 30.8 and 24.2 | 72.7 and 50.2 | 654.0 and 655.9 | 0 |
 
 Held values of ATP − ATN at each strobe of the self-test sequence, with the true differential peak of the same window beside them (selftest bench, tp_selftest in Icarus through d_cosim driving the whole circuit with the core extracted). The true negative peak is the largest mean of OUTN − OUTP over 0.5 ns, which the detector can follow. The zero and negative windows must read within 10% of the positive peak of the same run, the positive window within 10% of its true peak, the DC check within 20 mV of VCM, and the negative peak held with RSTEN at 0 must exceed the one held with RSTEN at 1 (`doc/selftest.md`).
 
@@ -225,13 +225,13 @@ each stage's output noise over its slope, from .noise.
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | Residual, RSTEN 1, model (mV) | 0.0076 | 0.0066 | 0.0143 | 0.0062 | 0.0059 |
-| Residual, RSTEN 1, circuit (mV) | 0.0070 | 0.0027 | 0.0392 | 0.0064 | 0.0061 |
+| Residual, RSTEN 1, circuit (mV) | 0.0070 | 0.0027 | 0.0392 | 0.0065 | 0.0061 |
 | Residual, RSTEN 0, model (mV) | 25.13 | 17.82 | 13.61 | 31.37 | 40.44 |
 | Residual, RSTEN 0, circuit (mV) | 24.82 | 17.48 | 13.33 | 31.33 | 40.43 |
-| Larger error (mV, limit 0.5) | 0.313 | 0.346 | 0.286 | 0.041 | 0.011 |
+| Larger error (mV, limit 0.5) | 0.309 | 0.345 | 0.286 | 0.039 | 0.013 |
 | 100 MHz line rejection (dB, stretch ≥ 15) | 97.1 | 95.0 | 89.1 | 100.0 | 100.8 |
 | Amplitude, model (mV) | 434 | 344 | 334 | 515 | 532 |
-| Width, model (ns) | 1.039 | 0.933 | 0.995 | 1.041 | 1.038 |
+| Width, model (ns) | 1.039 | 0.933 | 0.995 | 1.041 | 1.039 |
 | Jitter, model (ps) | 1.24 | 1.51 | 1.62 | 2.58 | 1.23 |
 | R (Ω) | 835 | 926 | 964 | 740 | 711 |
 | C (pF) | 6.17 | 6.89 | 6.89 | 5.48 | 5.48 |

@@ -159,6 +159,10 @@ scratch copies of its deck with the code held at 2 and the detector's devices ed
 | a steering tail of 120 µA, tried in scratch decks, read 6.8% low at the crossing and 6.2% low at ss_hot | too small a step to reach the peak in 32 pulses | not kept |
 | zero resistors of 250 Ω, tried in a scratch deck, moved the crossing by 0.3 point | the hold pins are kicked by the input pairs' gate charge during the pulse, but that is not the main term | not kept |
 
+In the clean-clone sign-off run of revision c64cc90 the sixth detector held the peak within
+4.2% at the five corners, and the self-test sequence still had the fifth detector's windows
+out of range (two at ss_hot and one at ff_hot, see Self-test sequencer, Results).
+
 ## Crossings
 
 This failure was found by `make crossings` and is not mended. It stays on the pending list.

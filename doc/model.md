@@ -67,7 +67,7 @@ model missed its agreement by 1.39 mV at ff_cold and 0.52 mV at ff_hot.
 
 ## Agreement
 
-Figures of the model bench in the clean-clone sign-off run of revision c1519d1 (`signoff run
+Figures of the model bench in the clean-clone sign-off run of revision c64cc90 (`signoff run
 signoff/tidypulse.toml`; `signoff sim signoff/tidypulse.toml model --corner CORNER --samples 0`
 runs the same bench alone), tp_core
 extracted from its layout and the other blocks from their schematics, nominal sample. The
@@ -76,11 +76,11 @@ residual is the project's measurement (largest |OUTP − OUTN| from 9 ns after e
 
 | Corner | Residual, RSTEN 1, model (mV) | circuit (mV) | Residual, RSTEN 0, model (mV) | circuit (mV) | Error (mV) | Line rejection (dB) | Jitter, model (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0076 | 0.0070 | 25.13 | 24.82 | 0.313 | 97.1 | 1.24 |
-| ss_cold | 0.0066 | 0.0027 | 17.82 | 17.48 | 0.346 | 95.0 | 1.51 |
+| tt | 0.0076 | 0.0070 | 25.13 | 24.82 | 0.309 | 97.1 | 1.24 |
+| ss_cold | 0.0066 | 0.0027 | 17.82 | 17.48 | 0.345 | 95.0 | 1.51 |
 | ss_hot | 0.0143 | 0.0392 | 13.61 | 13.33 | 0.286 | 89.1 | 1.62 |
-| ff_hot | 0.0062 | 0.0064 | 31.37 | 31.33 | 0.041 | 100.0 | 2.58 |
-| ff_cold | 0.0059 | 0.0061 | 40.44 | 40.43 | 0.011 | 100.8 | 1.23 |
+| ff_hot | 0.0062 | 0.0065 | 31.37 | 31.33 | 0.039 | 100.0 | 2.58 |
+| ff_cold | 0.0059 | 0.0061 | 40.44 | 40.43 | 0.013 | 100.8 | 1.23 |
 
 The specification's limit on the error is 0.5 mV, so the model meets it at all five corners.
 The line rejection's stretch goal is 15 dB, met everywhere by a wide margin. The jitter is the
@@ -92,7 +92,7 @@ jitter bench's own .noise estimate and agrees with that bench.
 | ss_cold | 344 | 0.933 | 1 |
 | ss_hot | 334 | 0.995 | 1 |
 | ff_hot | 515 | 1.041 | 3 |
-| ff_cold | 532 | 1.038 | 5 |
+| ff_cold | 532 | 1.039 | 5 |
 
 The model's envelope lies within 9 mV and 0.03 ns of the pulse bench's at the same code. It is
 smaller at every corner and narrower at all but ff_cold (the pulse bench's figures are those of

@@ -103,44 +103,47 @@ The Icarus shim in ngspice cannot step back when ngspice rejects a time point af
 sequencer has advanced, and it prints an error each time. The bench accepts these steps
 up to 20 ps, a fifth of the bridges' edges, prints the largest as `reversal_ps`, and fails
 on any other error. They come just after the trigger edges on which the sequencer's
-outputs change, after its output events, and the runs below stepped back at most 9.3 ps.
+outputs change, after its output events, and the runs below stepped back at most 8.7 ps.
 
 ### Results
 
 Held values (ATP − ATN), true peaks and the unfiltered negative spikes in mV, from the
-selftest bench in the clean-clone sign-off run of revision c1519d1 (`signoff sim
-signoff/tidypulse.toml selftest --corner CORNER` runs it alone), with tp_core extracted and the
-other blocks from their schematics, on the fifth detector (pad boost after TEST rises,
-steering tail of 24 µA in the crossed and zero modes). The sequence takes about 7 minutes
-per corner.
+selftest bench on revision c64cc90, with tp_core extracted and the other blocks from their
+schematics, on the sixth detector (fold sinks of 2.4 tails, steering tail of 192 µA in the
+straight mode and 24 µA in the crossed and zero modes). The held values and true peaks are
+those of the clean-clone sign-off run (`.ci/run`), as the datasheet prints them. The spikes
+and the shim's steps back come from `signoff sim signoff/tidypulse.toml selftest` on the same
+revision, which gave the same held values and true peaks to the last printed digit
+(`--corner CORNER` runs one corner alone). The sequence takes 7 to 10 minutes per corner.
 
 | Window | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | width code | 3 | 1 | 1 | 3 | 5 |
-| zero, held | −4.0 | 34.0 | −2.4 | 8.0 | −2.6 |
-| range of the zero and negative windows (±10% of the positive peak) | 42.1 | 34.7 | 33.3 | 50.1 | 51.7 |
-| positive, held / true | 417.3 / 420.5 | 331.9 / 347.4 | 351.6 / 333.4 | 513.1 / 501.1 | 503.3 / 517.4 |
-| negative with RSTEN 1, held / followed true / spike | 45.4 / 23.1 / 40.6 | 34.3 / 17.9 / 26.2 | 61.8 / 18.4 / 25.3 | 62.6 / 31.4 / 58.5 | 33.4 / 24.2 / 63.1 |
-| negative with RSTEN 0, held / followed true / spike | 70.8 / 38.8 / 41.2 | 51.6 / 34.0 / 36.8 | 70.8 / 26.9 / 30.0 | 92.1 / 39.6 / 43.1 | 72.7 / 50.3 / 52.9 |
-| DC check, held / VCM | 595.0 / 593.8 | 534.6 / 531.9 | 535.5 / 532.8 | 652.2 / 653.6 | 654.1 / 656.1 |
-| largest step back of the Icarus shim (ps) | 8.6 | 8.6 | 8.6 | 9.3 | 0.0 |
+| zero, held | −4.0 | 34.6 | −2.3 | 8.0 | −2.6 |
+| range of the zero and negative windows (±10% of the positive peak) | 41.9 | 34.7 | 33.3 | 50.0 | 51.6 |
+| positive, held / true | 419.7 / 419.2 | 336.5 / 347.2 | 334.8 / 333.1 | 510.8 / 500.3 | 512.3 / 515.5 |
+| negative with RSTEN 1, held / followed true / spike | 44.4 / 23.1 / 40.5 | 35.1 / 17.9 / 26.2 | 61.3 / 18.4 / 25.3 | 63.1 / 31.4 / 58.5 | 30.8 / 24.2 / 63.1 |
+| negative with RSTEN 0, held / followed true / spike | 70.6 / 38.8 / 41.1 | 52.0 / 34.0 / 36.9 | 70.5 / 26.9 / 30.0 | 91.7 / 39.5 / 43.1 | 72.7 / 50.2 / 52.8 |
+| DC check, held / VCM | 594.8 / 593.7 | 534.5 / 532.0 | 535.4 / 532.7 | 652.1 / 653.4 | 654.0 / 655.9 |
+| largest step back of the Icarus shim (ps) | 8.7 | 8.7 | 8.6 | 0.0 | 0.0 |
 | errors | 0 | 0 | 2 | 1 | 0 |
 
-Every corner passes the positive window (4.5% low to 5.5% high), the DC check (within
+Every corner passes the positive window (3.1% low to 2.1% high), the DC check (within
 2.7 mV) and the reset pair check. tt, ss_cold and ff_cold show no error. At ss_hot both
 negative windows and at ff_hot the negative window with RSTEN at 0 hold more than 10% of the
-positive peak above their followed true peaks (by 43.4 mV and 43.9 mV against 33.3 mV, and by
-52.6 mV against 50.1 mV), so the selftest row stays on the pending list.
+positive peak above their followed true peaks (by 42.9 mV and 43.6 mV against 33.3 mV, and by
+52.2 mV against 50.0 mV), so the selftest row stays on the pending list. The windows out of
+range are those of the fifth detector, whose negative windows held within 2.6 mV of these.
 
-The followed true negative peak with RSTEN at 1 is a third to a half of the spike at the RS close,
+The followed true negative peak with RSTEN at 1 is 0.4 to 0.7 of the spike at the RS close,
 and with RSTEN at 0 it is close to the spike, because there the baseline stays shifted for
-most of each period. The detector holds both negative windows 9 mV to 53 mV above their
+most of each period. The detector holds both negative windows 7 mV to 52 mV above their
 followed true peaks, most at the hot corners. Once the arming latch has set on a slow input, the
 steering pair, which passes half its tail at zero error, runs the held value on for the lag
 of the gain chain, and the held value then creeps up by about 1 mV per trigger. A steering
 tail of 24 µA in these modes, against 192 µA in the straight mode, keeps this within the
 range at tt, ss_cold and ff_cold (see Design failures, fifth cut). The zero window reads −4.0 mV at tt. At ss_cold it
-reads 34.0 mV against a range of 34.7 mV: the pad boost is weaker there, so the pad that
+reads 34.6 mV against a range of 34.7 mV: the pad boost is weaker there, so the pad that
 started higher still relaxes after the clear, the held difference falls by about 6 mV, the
 latch arms and the slow steering creeps.
 
