@@ -239,7 +239,11 @@ falls to 2.68 ns to 2.83 ns against 3 ns. These cases are on the pending list. T
 peak is within 6.1% of the true peak at every crossing with the peak-hold bench, and within
 6.0% with TEST raised from mission mode (peakhold_mission bench). With ff devices at
 1.98 V, −20 °C and high passives, which `signoff/tidypulse_crossings.toml` also judges at
-every sign-off run, the peak held from mission mode reads 5.7% low.
+every sign-off run, the peak held from mission mode reads 5.7% low with 2 pF on ATP and
+ATN, 5.8% low with 1 pF and 5.7% low with no load, and the self-test sequence there holds
+its positive window 4.4% low with no window out of range (the 1 pF, no-load and self-test
+figures from `signoff sim` runs of copies of the bench and of the selftest bench on
+the circuit of revision c64cc90, nominal sample, code 2).
 
 The limits are the specification's, locked in `signoff/tidypulse.limits.toml` and
 `signoff/tp_core.limits.toml` (copies of the locked files, never edited).

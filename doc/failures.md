@@ -162,6 +162,10 @@ scratch copies of its deck with the code held at 2 and the detector's devices ed
 In the clean-clone sign-off run of revision c64cc90 the sixth detector held the peak within
 4.2% at the five corners, and the self-test sequence still had the fifth detector's windows
 out of range (two at ss_hot and one at ff_hot, see Self-test sequencer, Results).
+At the crossing itself, `signoff sim` runs on the circuit of that revision (nominal sample, code 2) of
+copies of the peakhold_mission deck with the pad capacitors altered read 5.76% low with 1 pF
+and 5.72% low with 1 aF (in effect none) on ATP and ATN, against 5.69% with 2 pF, and the selftest bench held
+the positive window 4.4% low (474.3 mV against 496.3 mV) with no window out of range.
 
 ## Crossings
 
