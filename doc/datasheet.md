@@ -1,6 +1,6 @@
 # tidypulse datasheet
 
-Written by `tidypulse/datasheet.py` from `doc/datasheet.in.md` and the clean-clone run of .ci/run on revision c64cc90. Every figure names its source: the extracted core is the whole circuit with tp_core extracted from its layout and the other blocks as schematics, in ngspice 45 on the sky130A PDK.
+Written by `tidypulse/datasheet.py` from `doc/datasheet.in.md` and the clean-clone run of .ci/run on revision f4a9841 (signoff run of the three configurations, verdicts SIGNOFF OPEN for tidypulse and SIGNOFF PASS for tidypulse_crossings and tp_core, 54 minutes on eight cores), whose figures are those of the run on c64cc90 that the README names. Every figure names its source: the extracted core is the whole circuit with tp_core extracted from its layout and the other blocks as schematics, in ngspice 45 on the sky130A PDK.
 
 ## Description
 
